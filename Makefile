@@ -1,10 +1,12 @@
 BUILD := build
 SIGNOFF := signoff/bakpuf.toml
 ENROL_RUN := $(BUILD)/signoff/bakpuf.sim.enrol/spec/enrol/tt
+LAYOUT := $(BUILD)/layout/puf_core.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: build rtl logic cosim ctrl-spice demo test sigma plots
+.PHONY: build rtl logic cosim ctrl-spice demo test sigma plots layout layout-plot
 
-build: rtl cosim ctrl-spice
+build: rtl cosim ctrl-spice layout
 
 rtl: $(BUILD)/rtl/puf_ctrl.vvp
 
@@ -50,3 +52,16 @@ $(BUILD)/ctrl/puf_ctrl.spice: rtl/puf_ctrl.sv scripts/synth_ctrl.sh scripts/ctrl
 plots:
 	signoff sim $(SIGNOFF) trim --corner slow_cold --out $(BUILD)/plots
 	python3 scripts/plot_trim.py $(BUILD)/plots/spec/trim doc/plots/trim_slow_cold.png
+
+# LAYOUT
+# Magic returns 0 even when the script fails, so the GDS itself is the test.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/puf_core.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@test -s $@ || { grep -i error $(BUILD)/layout/magic.log; exit 1; }
+
+layout-plot: layout
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py $(LAYOUT) doc/plots/puf_core_layout.png
