@@ -1,6 +1,7 @@
 bakpuf enrol: skewed reads of cells with known bench offsets
 * Written by scripts/column_benches.py from its schedule; edit that, not this deck.
 .include netlist/puf_column.sp
+.include netlist/puf_core.sp
 .include benches/bakpuf_harness.sp
 .include benches/puf_ctrl_cosim.sp
 .model puf_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/puf_ctrl_cosim.vvp"]

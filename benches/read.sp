@@ -1,6 +1,7 @@
 bakpuf read: +3 mV and -3 mV at each cell's gates after calibration
 * Written by scripts/column_benches.py from its schedule; edit that, not this deck.
 .include netlist/puf_column.sp
+.include netlist/puf_core.sp
 .include benches/bakpuf_harness.sp
 .include benches/puf_ctrl_cosim.sp
 .model puf_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/puf_ctrl_cosim.vvp"]

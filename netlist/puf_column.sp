@@ -21,11 +21,4 @@ Xcell15 BLA BLB GA GB WL15 CS VSS puf_cell
 * REFERENCE PAIR
 Xref BLA BLB GRA GRB WLR CS VSS puf_refpair
 
-* WIRES
-CwBLA BLA VSS 12f   ; wire estimate
-CwBLB BLB VSS 12f   ; wire estimate
-CwCS CS VSS 15f   ; wire estimate
-CwGA GA VSS 15f   ; wire estimate
-CwGB GB VSS 15f   ; wire estimate
-
 .ends puf_column

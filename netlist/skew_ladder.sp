@@ -8,13 +8,15 @@
 .param lstep = {(vstep/10u - 277)/230.2}
 
 * STRING
-* VCASC is set 0.25 V above VC rather than 0.35 V. At slow_cold VCASC reaches 1.47 V, which
-* leaves the 10 uA feed about 0.15 V from VDD = 1.62 V, and the cells keep 0.25 V across them.
+* VCASC is set 0.19 V above VC. At slow_cold it reaches 1.47 V, which leaves the 10 uA feed
+* about 0.15 V from VDD = 1.62 V. Rb sets CS about 0.27 V above ground there, so the tail stays
+* saturated for a cell whose pair-average threshold is 120 mV high, and the lvt cascodes still
+* leave the pair 0.17 V or more for one whose threshold is 120 mV low.
 XRT IL VCASC VSS sky130_fd_pr__res_high_po_1p41 l=1      ; joins the feed to the decoupled tap
-XRC VCASC TP VSS sky130_fd_pr__res_high_po_0p35 l=22.7   ; Rc = 23.5 kOhm, VCASC - VC = 0.25 V
+XRC VCASC TP VSS sky130_fd_pr__res_high_po_0p35 l=16.7   ; Rc = 17.5 kOhm, VCASC - VC = 0.19 V
 XRSP TP VC VSS sky130_fd_pr__res_high_po_1p41 l={lstep}
 XRSN VC TN VSS sky130_fd_pr__res_high_po_1p41 l={lstep}
-XRB TN FOOT VSS sky130_fd_pr__res_high_po_0p35 l=27.7    ; Rb = 28.5 kOhm, Rs + Rb = 30 kOhm
+XRB TN FOOT VSS sky130_fd_pr__res_high_po_0p35 l=33.7    ; Rb = 34.5 kOhm, Rs + Rb = 36 kOhm
 
 * REPLICA FOOT
 * Two cell-sized devices at 5 uA each, the current of one side of a balanced cell.

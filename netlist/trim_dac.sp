@@ -1,12 +1,13 @@
 .subckt trim_dac IDA IDB CODE0 CODE1 CODE2 CODE3 CODE4 CAL NBIAS VDD VSS
 
 * REFERENCE
-* One 1 uA unit of the bias diode feeds a local diode of 22 sink units, so I_u = 45 nA,
-* about 0.5 mV at the cell gates and an LSB of about 1 mV.
+* One 1 uA unit of the bias diode feeds a local diode of 28 sink units, so I_u = 36 nA, an LSB
+* of about 1.1 mV at the cell gates and a range of 15.5 LSB each way. A coarser LSB leaves up to
+* half of it on every read, which cost a quarter of the decision margin with 45 nA units.
 XMREF REFP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; copy of the bias unit, 1 uA
 XMPD REFP REFP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPM DREF REFP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD0 DREF DREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; L = 12 gives area and a lower gm/I, so the units match better at 45 nA
+XMD0 DREF DREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; L = 12 gives area and a lower gm/I, so the units match better at 36 nA
 XMD1 DREF DREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD2 DREF DREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD3 DREF DREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -28,6 +29,12 @@ XMD18 DREF DREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 
 XMD19 DREF DREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD20 DREF DREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD21 DREF DREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD22 DREF DREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD23 DREF DREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD24 DREF DREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD25 DREF DREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD26 DREF DREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD27 DREF DREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CODE INVERTERS
 XMI0P CODEB0 CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -76,7 +76,7 @@ def enrol_schedule():
 
 
 RAMP_CELL = 5
-RAMP_HALF_MV = 8.0
+RAMP_HALF_MV = 4.0
 RAMP_STEP_MV = 0.25
 
 
@@ -158,6 +158,7 @@ def deck(bench):
         TITLES[bench],
         "* Written by scripts/column_benches.py from its schedule; edit that, not this deck.",
         ".include netlist/puf_column.sp",
+        ".include netlist/puf_core.sp",
         ".include benches/bakpuf_harness.sp",
         ".include benches/puf_ctrl_cosim.sp",
         '.model puf_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/puf_ctrl_cosim.vvp"]',
@@ -267,12 +268,35 @@ def read_figures(directory):
         # it settled at the evaluation edge, the latest instant it can be taken from
         end = r["t_decided"] if r["t_decided"] is not None else edge(r["edge"]) + PERIOD / 2
         times.append(end - r["t_select"])
+    margin = decision_margin(time, wave, judged, vdd)
     bl_mean = 0.5 * (wave["bla"] + wave["blb"])
     in_reads = np.zeros_like(time, dtype=bool)
     for r in judged:
         in_reads |= (time > edge(r["edge"])) & (time < edge(r["edge"]) + PERIOD / 2)
     return {"sign_errors": errors, "t_read_ns": max(times) * 1e9,
-            "bl_common_min_v": float(np.min(bl_mean[in_reads]))}
+            "bl_common_min_v": float(np.min(bl_mean[in_reads])),
+            "bl_decision_min_mv": margin * 1e3}
+
+
+def decision_margin(time, wave, reads, vdd):
+    """Smallest bit-line difference at the latch's decision over the reads, signed so that a
+    difference the right way for the read's expected bit is positive.
+
+    The latch decides where LCLK falls through half the supply in the read's cycle. DOUT is 1
+    when side A conducts more, which pulls BLA below BLB.
+    """
+    falls = pm.crossings(time, wave["lclk"], vdd / 2, rising=False)
+    margins = []
+    for r in reads:
+        start = edge(r["edge"])
+        decision = falls[(falls > start) & (falls < start + PERIOD)]
+        if decision.size != 1:
+            raise pm.MeasureError(f"{decision.size} latch decisions in the read at edge {r['edge']}")
+        difference = pm.sample(time, wave["blb"] - wave["bla"], decision[0])[0]
+        margins.append(difference if r["read"].expected else -difference)
+    if not margins:
+        raise pm.MeasureError("no read to take the decision margin of")
+    return float(min(margins))
 
 
 def ramp_residual(inputs, bits, injected_mv):

@@ -10,7 +10,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import puf_measure as pm
 
-NETLISTS = Path(__file__).resolve().parents[1] / "netlist"
 CELLS = ("bias", "skew_ladder", "gate_ota", "puf_refpair", "sa_preamp", "trim_dac", "sa_latch")
 
 CODES = 32
@@ -34,18 +33,14 @@ def subcircuits(netlist_text):
 
 
 def includes(header, netlist):
-    """Include lines for the header, the netlist signoff supplies, and the project's own copy of
-    every other cell the deck uses (ngspice keeps the first of two definitions without a word)."""
+    """Include lines for the header and the netlist that signoff supplies, which must hold every
+    block the deck places as its own schematic. A block that is only available inside a drawn
+    cell fails the bench rather than being taken from elsewhere."""
     netlist = Path(netlist).resolve()
-    lines = [f".include {Path(header).resolve()}", f".include {netlist}"]
-    supplied = subcircuits(netlist.read_text())
-    for cell in CELLS:
-        if cell not in supplied:
-            path = NETLISTS / f"{cell}.sp"
-            if not path.is_file():
-                raise pm.MeasureError(f"no netlist for {cell}: {path}")
-            lines.append(f".include {path}")
-    return lines
+    missing = [cell for cell in CELLS if cell not in subcircuits(netlist.read_text())]
+    if missing:
+        raise pm.MeasureError(f"{netlist} has no schematic of {', '.join(missing)}")
+    return [f".include {Path(header).resolve()}", f".include {netlist}"]
 
 
 def bisection(connection, code, vdd):
@@ -113,7 +108,7 @@ def deck(header, netlist, vdd):
         "rexchange_b drain_b bla 1e12",
         "",
         "* SENSE AMPLIFIER",
-        "xpre bla blb cs nbias pbias vdd 0 sa_preamp",
+        "xpre bla blb cs nbias vdd 0 sa_preamp",
         "xdac bla blb code0 code1 code2 code3 code4 cal nbias vdd 0 trim_dac",
         "vcal cal 0 dc 0",
     ]
@@ -231,7 +226,12 @@ def write_table(path, flips):
 def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    (directory / "trim.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd))
+    try:
+        text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
+    except pm.MeasureError as error:
+        raise SystemExit(f"trim: {error}")
+    (directory / "trim.sp").write_text(text)
+    print("trim: reference pair, preamplifier, DAC and latch simulated from their schematics")
 
     with open(directory / "trim.log", "w") as log:
         run = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=directory, stdout=log, stderr=subprocess.STDOUT)

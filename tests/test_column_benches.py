@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
@@ -76,3 +77,43 @@ def test_ramp_that_chatters_or_is_short_fails():
         cb.ramp_residual([1.0], [0], 1.0)
     with pytest.raises(pm.MeasureError):
         cb.ramp_residual([1.0, 2.0], [0, 2], 1.0)
+
+
+# DECISION MARGIN
+
+def decision_waves(differences_mv, lclk_falls=1):
+    """Bit lines and LCLK over one read a cycle, each read's BLB - BLA held through its cycle."""
+    time = np.arange(0.0, (len(differences_mv) + 1) * cb.PERIOD, 0.5e-9) + cb.FIRST_EDGE
+    cycle = np.floor((time - cb.FIRST_EDGE) / cb.PERIOD).astype(int)
+    difference = np.array([differences_mv[min(k, len(differences_mv) - 1)] for k in cycle]) * 1e-3
+    phase = (time - cb.FIRST_EDGE) % cb.PERIOD
+    lclk = np.where(phase < cb.PERIOD / 2, 1.8, 0.0)
+    if lclk_falls == 0:
+        lclk[:] = 1.8
+    return time, {"bla": 1.0 - difference / 2, "blb": 1.0 + difference / 2, "lclk": lclk}
+
+
+def judged_reads(expected_bits):
+    return [{"read": cb.Read(0, expected=bit), "edge": n} for n, bit in enumerate(expected_bits)]
+
+
+def test_decision_margin_known_answer():
+    time, wave = decision_waves([20.0, -18.0, 25.0])
+    reads = judged_reads([1, 0, 1])
+    assert cb.decision_margin(time, wave, reads, 1.8) == pytest.approx(18e-3, abs=1e-6)
+
+
+def test_decision_margin_wrong_sign_is_negative():
+    time, wave = decision_waves([20.0, 18.0])
+    # the second read expects side B ahead, so its 18 mV the other way counts against it
+    assert cb.decision_margin(time, wave, judged_reads([1, 0]), 1.8) == pytest.approx(-18e-3, abs=1e-6)
+    assert cb.decision_margin(time, wave, judged_reads([0, 1]), 1.8) == pytest.approx(-20e-3, abs=1e-6)
+
+
+def test_decision_margin_without_decision_fails():
+    time, wave = decision_waves([20.0, 18.0], lclk_falls=0)
+    with pytest.raises(pm.MeasureError):
+        cb.decision_margin(time, wave, judged_reads([1, 0]), 1.8)
+    time, wave = decision_waves([20.0])
+    with pytest.raises(pm.MeasureError):
+        cb.decision_margin(time, wave, [], 1.8)

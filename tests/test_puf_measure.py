@@ -190,10 +190,15 @@ def test_simulation_errors_are_found():
         assert tb.simulation_errors(clean + line + "\n") == [line]
 
 
-def test_includes_add_only_missing_cells(tmp_path):
+def test_includes_take_every_block_from_the_supplied_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt bias IBIAS EN NBIAS PBIAS IL VDD VSS\n.ends bias\n.SUBCKT Sa_Latch A B\n.ends\n")
+    netlist.write_text("".join(f".subckt {cell} A B\n.ends\n" for cell in tb.CELLS))
     lines = tb.includes(tmp_path / "header.spice", netlist)
-    included = [Path(line.split()[1]).stem for line in lines[2:]]
-    assert "bias" not in included and "sa_latch" not in included
-    assert {"skew_ladder", "gate_ota", "trim_dac"} <= set(included)
+    assert len(lines) == 2 and lines[1].endswith("cells.spice")
+
+
+def test_includes_fail_for_a_block_only_inside_a_drawn_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} A B\n.ends\n" for cell in tb.CELLS if cell != "sa_latch"))
+    with pytest.raises(pm.MeasureError):
+        tb.includes(tmp_path / "header.spice", netlist)

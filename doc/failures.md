@@ -97,3 +97,44 @@ Each failure met while building the column, with its cause and the fix that was 
   crash as no catch.
 - Fix: a ramp that never flips gives a residual of half a step past its end, with its sign,
   which is a bound on the offset. The fault then failed offset_after_cal with 8.1 mV.
+
+## Bit-line gain collapsed when hot
+
+- Symptom: at fast_hot 3 mV at the cell gates gave only 4.6 mV at the latch when it decided
+  (read bench, `bl_decision_min_mv`, schematic), and a DC operating point gave a gain of 3.7.
+- Cause: the bleeds were copies of the 2.5 uA PMOS reference, about 94 % of a branch at tt
+  but more than the whole branch at 125 C, so the 0.42/0.35 lvt diodes carried 0.1 to 0.9 uA
+  in weak inversion. At 125 C their Vsg was 0.18 V and the bleeds ran in triode with the bit
+  lines at 1.8 V of 1.98 V.
+- Fix: a local replica sets the bleeds from the tail's own unit (four NBIAS units into 16
+  bleed fingers, 19 fingers a bleed), so the diodes carry a fixed share of the branch, and the
+  diodes are 1.2/1.5, near strong inversion. The DC gain is then 8.0 to 10.3 over the three
+  corners (`core_dc`).
+
+## A wide device is not nineteen fingers
+
+- Symptom: the first replica-biased bleed carried 4.13 uA where 19/8 of the replica's 2 uA
+  was meant (`core_dc` at tt, operating point).
+- Cause: the bleed and its replica were written as single devices of 11.4 um and 4.8 um, and
+  the kit's models are binned by width, so the two do not scale.
+- Fix: every bleed and replica finger is its own 0.6 um device in the schematic, as drawn.
+
+## Gain lost when a cell's gates sit 120 mV high
+
+- Symptom: at slow_cold the reads that the read bench makes with the gates' common mode
+  120 mV above the ladder's gave 11.7 mV at the latch for 3 mV, against 40 mV or more at
+  -120 mV. A DC sweep at the same points gave a gain of 5.3 against 6.4 at the nominal common
+  mode.
+- Cause: the common source CS follows the gates, and with nfet_01v8 cascodes the pair's drains
+  sat at 0.44 V, leaving the pair 0.13 V across it. The tail also took more current there,
+  which the diodes had to carry.
+- Fix: nfet_01v8_lvt cascodes raise the pair's drains to 0.56 V at slow_cold.
+
+## Half an LSB on every read
+
+- Symptom: with no mismatch the calibration ends on code 15 or 16, and each read then carries
+  about 0.7 mV of offset at slow_cold, which took a quarter of the decision margin.
+- Cause: every code leaves an odd number of DAC units between the sides, so a balanced
+  amplifier is always half an LSB off after the search, and the LSB was 1.4 mV.
+- Fix: the DAC's unit is 36 nA (28 diode units), an LSB of about 1.1 mV, which keeps a range
+  of 15.5 LSB each way.
