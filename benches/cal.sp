@@ -1,7 +1,5 @@
 bakpuf cal: calibration against offsets injected at the reference pair
 * Written by scripts/column_benches.py from its schedule; edit that, not this deck.
-.include netlist/puf_column.sp
-.include netlist/puf_core.sp
 .include benches/bakpuf_harness.sp
 .include benches/puf_ctrl_cosim.sp
 .model puf_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/puf_ctrl_cosim.vvp"]
@@ -93,7 +91,7 @@ vref_b grb gr pwl(0.000n -3.1500m 4825.000n -3.1500m 4825.200n 4.8500m)
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(cal_done) v(dvalid) v(dout) v(lclk) v(sa) v(xdut.bla) v(xdut.blb) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
-tran 0.1n 9775.0n
+tran 0.5n 9775.0n
 wrdata waves.txt v(clk) v(rst_n) v(cal_done) v(dvalid) v(dout) v(lclk) v(sa) v(xdut.bla) v(xdut.blb) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 .endc
 .end

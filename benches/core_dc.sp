@@ -1,6 +1,4 @@
 bakpuf core_dc: gain from the cell gates to the bit lines and bit-line levels at trim codes 0, 16 and 31
-.include netlist/puf_column.sp
-.include netlist/puf_core.sp
 .include benches/bakpuf_harness.sp
 
 * SUPPLY AND BIAS

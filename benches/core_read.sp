@@ -15,8 +15,9 @@ ibias vdd ibias 10u
 rbias_source vdd ibias 1g
 
 * LATCH CLOCK
-* Reset while high, decision at each falling edge, 25 ns after the cycle's word line rises.
-vlclk lclk_source 0 pulse({vdd} 0 25n 0.2n 0.2n 24.8n 50n)
+* A read takes two 50 ns cycles. The latch resets while LCLK is high and decides at its
+* falling edge, 75 ns after the read's word line rises.
+vlclk lclk_source 0 pulse({vdd} 0 75n 0.2n 0.2n 24.8n 100n)
 xlclk lclk_source lclk vdd 0 dig_buf
 
 * SEARCH CONTROLS
@@ -42,24 +43,24 @@ rcode3 code3_source code3 100
 rcode4 code4_source code4 100
 
 * WORD LINES
-* Cell k is read at +3 mV in cycle 2 + 2k and at -3 mV in cycle 3 + 2k, so every read must
+* Cell k is read at +3 mV from 100 ns + 200k ns and at -3 mV 100 ns later, so every read must
 * flip DOUT. The gates' common mode steps by +120 mV and -120 mV with them.
-vwlin0 wlin0_source 0 pwl(0 0 100n 0 100.2n {vdd} 200n {vdd} 200.2n 0)
-vwlin1 wlin1_source 0 pwl(0 0 200n 0 200.2n {vdd} 300n {vdd} 300.2n 0)
-vwlin2 wlin2_source 0 pwl(0 0 300n 0 300.2n {vdd} 400n {vdd} 400.2n 0)
-vwlin3 wlin3_source 0 pwl(0 0 400n 0 400.2n {vdd} 500n {vdd} 500.2n 0)
-vwlin4 wlin4_source 0 pwl(0 0 500n 0 500.2n {vdd} 600n {vdd} 600.2n 0)
-vwlin5 wlin5_source 0 pwl(0 0 600n 0 600.2n {vdd} 700n {vdd} 700.2n 0)
-vwlin6 wlin6_source 0 pwl(0 0 700n 0 700.2n {vdd} 800n {vdd} 800.2n 0)
-vwlin7 wlin7_source 0 pwl(0 0 800n 0 800.2n {vdd} 900n {vdd} 900.2n 0)
-vwlin8 wlin8_source 0 pwl(0 0 900n 0 900.2n {vdd} 1000n {vdd} 1000.2n 0)
-vwlin9 wlin9_source 0 pwl(0 0 1000n 0 1000.2n {vdd} 1100n {vdd} 1100.2n 0)
-vwlin10 wlin10_source 0 pwl(0 0 1100n 0 1100.2n {vdd} 1200n {vdd} 1200.2n 0)
-vwlin11 wlin11_source 0 pwl(0 0 1200n 0 1200.2n {vdd} 1300n {vdd} 1300.2n 0)
-vwlin12 wlin12_source 0 pwl(0 0 1300n 0 1300.2n {vdd} 1400n {vdd} 1400.2n 0)
-vwlin13 wlin13_source 0 pwl(0 0 1400n 0 1400.2n {vdd} 1500n {vdd} 1500.2n 0)
-vwlin14 wlin14_source 0 pwl(0 0 1500n 0 1500.2n {vdd} 1600n {vdd} 1600.2n 0)
-vwlin15 wlin15_source 0 pwl(0 0 1600n 0 1600.2n {vdd} 1700n {vdd} 1700.2n 0)
+vwlin0 wlin0_source 0 pwl(0 0 100n 0 100.2n {vdd} 300n {vdd} 300.2n 0)
+vwlin1 wlin1_source 0 pwl(0 0 300n 0 300.2n {vdd} 500n {vdd} 500.2n 0)
+vwlin2 wlin2_source 0 pwl(0 0 500n 0 500.2n {vdd} 700n {vdd} 700.2n 0)
+vwlin3 wlin3_source 0 pwl(0 0 700n 0 700.2n {vdd} 900n {vdd} 900.2n 0)
+vwlin4 wlin4_source 0 pwl(0 0 900n 0 900.2n {vdd} 1100n {vdd} 1100.2n 0)
+vwlin5 wlin5_source 0 pwl(0 0 1100n 0 1100.2n {vdd} 1300n {vdd} 1300.2n 0)
+vwlin6 wlin6_source 0 pwl(0 0 1300n 0 1300.2n {vdd} 1500n {vdd} 1500.2n 0)
+vwlin7 wlin7_source 0 pwl(0 0 1500n 0 1500.2n {vdd} 1700n {vdd} 1700.2n 0)
+vwlin8 wlin8_source 0 pwl(0 0 1700n 0 1700.2n {vdd} 1900n {vdd} 1900.2n 0)
+vwlin9 wlin9_source 0 pwl(0 0 1900n 0 1900.2n {vdd} 2100n {vdd} 2100.2n 0)
+vwlin10 wlin10_source 0 pwl(0 0 2100n 0 2100.2n {vdd} 2300n {vdd} 2300.2n 0)
+vwlin11 wlin11_source 0 pwl(0 0 2300n 0 2300.2n {vdd} 2500n {vdd} 2500.2n 0)
+vwlin12 wlin12_source 0 pwl(0 0 2500n 0 2500.2n {vdd} 2700n {vdd} 2700.2n 0)
+vwlin13 wlin13_source 0 pwl(0 0 2700n 0 2700.2n {vdd} 2900n {vdd} 2900.2n 0)
+vwlin14 wlin14_source 0 pwl(0 0 2900n 0 2900.2n {vdd} 3100n {vdd} 3100.2n 0)
+vwlin15 wlin15_source 0 pwl(0 0 3100n 0 3100.2n {vdd} 3300n {vdd} 3300.2n 0)
 rwlin0 wlin0_source wlin0 100
 rwlin1 wlin1_source wlin1 100
 rwlin2 wlin2_source wlin2 100
@@ -81,8 +82,8 @@ rwlin15 wlin15_source wlin15 100
 xdut vdd 0 ibias en norm skp skn wlin0 wlin1 wlin2 wlin3 wlin4 wlin5 wlin6 wlin7 wlin8 wlin9
 + wlin10 wlin11 wlin12 wlin13 wlin14 wlin15 wlin16 code0 code1 code2 code3 code4 cal lclk dout
 + ga gb gr gac gbc gra grb bakpuf_harness
-vgate_a gac ga pulse(121.5m -121.5m 150n 0.2n 0.2n 49.8n 100n)
-vgate_b gbc gb pulse(118.5m -118.5m 150n 0.2n 0.2n 49.8n 100n)
+vgate_a gac ga pulse(121.5m -121.5m 200n 0.2n 0.2n 99.8n 200n)
+vgate_b gbc gb pulse(118.5m -118.5m 200n 0.2n 0.2n 99.8n 200n)
 vref_a gra gr dc 0
 vref_b grb gr dc 0
 
@@ -106,8 +107,8 @@ while bit >= 0
     alter vcode$&index dc = $&level
     let index = index + 1
   end
-  tran 0.1n 40n
-  meas tran decision find v(dout) at=40n
+  tran 0.5n 90n
+  meas tran decision find v(dout) at=90n
   set run = $curplot
   setplot const
   let decision = {$run}.decision
@@ -126,13 +127,13 @@ echo "trim_code = $&code"
 * READS
 alter vwlin16 dc = 0
 alter vcal dc = 0
-tran 0.1n 1700n
+tran 0.5n 3300n
 set run = $curplot
 setplot const
 let errors = 0
 let read = 0
 while read < 32
-  let sample = 145e-9 + read * 50e-9
+  let sample = 195e-9 + read * 100e-9
   let expected = (read + 1) % 2
   set at_time = "$&sample"
   setplot $run

@@ -35,10 +35,6 @@ xwl wlin0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wlin16 vcasc wl0 wl1 wl2 wl3 wl4 wl5 wl6
 xcore ga gb gr gr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlr
 + bla blb nbias vdd dout vdd 0 puf_core           $ LCLK high holds the latch in reset
 xdac bla blb 0 0 0 0 vdd cal nbias vdd 0 trim_dac   $ mid code, the first step of the search
-CwGA ga 0 15f                                $ wire estimates of the core's gate lines, until it is extracted
-CwGB gb 0 15f
-.include $ROOT/netlist/puf_column.sp
-.include $ROOT/netlist/puf_core.sp
 
 * SELECTS
 vnorm norm 0 {norm_on*vdd}

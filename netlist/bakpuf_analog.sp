@@ -13,28 +13,4 @@ xwl WLIN0 WLIN1 WLIN2 WLIN3 WLIN4 WLIN5 WLIN6 WLIN7 WLIN8 WLIN9 WLIN10 WLIN11 WL
 * COLUMN AND SENSE AMPLIFIER
 xcore GA GB GR GR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLR BLA BLB NBIAS LCLK DOUT VDD VSS puf_core
 xdac BLA BLB CODE0 CODE1 CODE2 CODE3 CODE4 CAL NBIAS VDD VSS trim_dac
-
-* WIRE ESTIMATES OF THE CORE'S NETS
-* These go once the drawn core is extracted. CS lies inside the core and has none.
-CwBLA BLA VSS 12f
-CwBLB BLB VSS 12f
-CwGA GA VSS 15f
-CwGB GB VSS 15f
-CwWL0 WL0 VSS 10f
-CwWL1 WL1 VSS 10f
-CwWL2 WL2 VSS 10f
-CwWL3 WL3 VSS 10f
-CwWL4 WL4 VSS 10f
-CwWL5 WL5 VSS 10f
-CwWL6 WL6 VSS 10f
-CwWL7 WL7 VSS 10f
-CwWL8 WL8 VSS 10f
-CwWL9 WL9 VSS 10f
-CwWL10 WL10 VSS 10f
-CwWL11 WL11 VSS 10f
-CwWL12 WL12 VSS 10f
-CwWL13 WL13 VSS 10f
-CwWL14 WL14 VSS 10f
-CwWL15 WL15 VSS 10f
-CwWLR WLR VSS 10f
 .ends bakpuf_analog

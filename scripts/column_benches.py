@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 50e-9                 # 20 MHz
 FIRST_EDGE = 25e-9             # first rising CLK edge
 EDGE = 0.2e-9                  # bench edges
+PRINT_STEP = 0.5e-9            # also the largest time step; edges and decisions set their own
 RESET_CYCLES = 3
 CAL_CYCLES = 58                # reset release to the first read, limit 64 with margin
 SKEW_CODE = {"none": 0, "plus": 1, "minus": 2}
@@ -157,8 +158,6 @@ def deck(bench):
     lines = [
         TITLES[bench],
         "* Written by scripts/column_benches.py from its schedule; edit that, not this deck.",
-        ".include netlist/puf_column.sp",
-        ".include netlist/puf_core.sp",
         ".include benches/bakpuf_harness.sp",
         ".include benches/puf_ctrl_cosim.sp",
         '.model puf_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/puf_ctrl_cosim.vvp"]',
@@ -186,7 +185,7 @@ def deck(bench):
         "set num_threads=1",
         "save v(clk) v(rst_n) v(cal_done) v(dvalid) v(dout) v(lclk) v(sa) v(xdut.bla) v(xdut.blb) "
         + " ".join(f"v(xdut.wl{i})" for i in range(16)),
-        f"tran 0.1n {stop * 1e9:.1f}n",
+        f"tran {PRINT_STEP * 1e9:g}n {stop * 1e9:.1f}n",
         "wrdata waves.txt v(clk) v(rst_n) v(cal_done) v(dvalid) v(dout) v(lclk) v(sa) "
         "v(xdut.bla) v(xdut.blb) " + " ".join(f"v(xdut.wl{i})" for i in range(16)),
         ".endc",
