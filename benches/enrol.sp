@@ -15,57 +15,57 @@ vclk clk_source 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
 rclk clk_source clk 100
 vrst_n rst_n_source 0 pwl(0.000n 0 150.000n 0 150.200n {vdd})
 rrst_n rst_n_source rst_n 100
-vrd rd_source 0 pwl(0.000n 0 3050.000n 0 3050.200n {vdd} 5450.000n {vdd} 5450.200n 0)
+vrd rd_source 0 pwl(0.000n 0 2750.000n 0 2750.200n {vdd} 7500.000n {vdd} 7500.200n 0)
 rrd rd_source rd 100
-vaddr0 addr0_source 0 pwl(0.000n 0 3150.000n 0 3150.200n {vdd} 3250.000n {vdd} 3250.200n 0 3350.000n 0
-+ 3350.200n {vdd} 3450.000n {vdd} 3450.200n 0 3550.000n 0 3550.200n {vdd} 3650.000n {vdd}
-+ 3650.200n 0 3750.000n 0 3750.200n {vdd} 3850.000n {vdd} 3850.200n 0 3950.000n 0
-+ 3950.200n {vdd} 4050.000n {vdd} 4050.200n 0 4150.000n 0 4150.200n {vdd} 4250.000n {vdd}
-+ 4250.200n 0 4350.000n 0 4350.200n {vdd} 4450.000n {vdd} 4450.200n 0 4550.000n 0
-+ 4550.200n {vdd} 4650.000n {vdd} 4650.200n 0 4700.000n 0 4700.200n {vdd} 4750.000n {vdd}
-+ 4750.200n 0 4800.000n 0 4800.200n {vdd} 4850.000n {vdd} 4850.200n 0 4900.000n 0
-+ 4900.200n {vdd} 4950.000n {vdd} 4950.200n 0 5000.000n 0 5000.200n {vdd} 5050.000n {vdd}
-+ 5050.200n 0 5100.000n 0 5100.200n {vdd} 5150.000n {vdd} 5150.200n 0 5200.000n 0
-+ 5200.200n {vdd} 5250.000n {vdd} 5250.200n 0 5300.000n 0 5300.200n {vdd} 5350.000n {vdd}
-+ 5350.200n 0 5400.000n 0 5400.200n {vdd})
+vaddr0 addr0_source 0 pwl(0.000n 0 2950.000n 0 2950.200n {vdd} 3150.000n {vdd} 3150.200n 0 3350.000n 0
++ 3350.200n {vdd} 3550.000n {vdd} 3550.200n 0 3750.000n 0 3750.200n {vdd} 3950.000n {vdd}
++ 3950.200n 0 4150.000n 0 4150.200n {vdd} 4350.000n {vdd} 4350.200n 0 4550.000n 0
++ 4550.200n {vdd} 4750.000n {vdd} 4750.200n 0 4950.000n 0 4950.200n {vdd} 5150.000n {vdd}
++ 5150.200n 0 5350.000n 0 5350.200n {vdd} 5550.000n {vdd} 5550.200n 0 5750.000n 0
++ 5750.200n {vdd} 5950.000n {vdd} 5950.200n 0 6050.000n 0 6050.200n {vdd} 6150.000n {vdd}
++ 6150.200n 0 6250.000n 0 6250.200n {vdd} 6350.000n {vdd} 6350.200n 0 6450.000n 0
++ 6450.200n {vdd} 6550.000n {vdd} 6550.200n 0 6650.000n 0 6650.200n {vdd} 6750.000n {vdd}
++ 6750.200n 0 6850.000n 0 6850.200n {vdd} 6950.000n {vdd} 6950.200n 0 7050.000n 0
++ 7050.200n {vdd} 7150.000n {vdd} 7150.200n 0 7250.000n 0 7250.200n {vdd} 7350.000n {vdd}
++ 7350.200n 0 7450.000n 0 7450.200n {vdd})
 raddr0 addr0_source addr0 100
-vaddr1 addr1_source 0 pwl(0.000n 0 3250.000n 0 3250.200n {vdd} 3450.000n {vdd} 3450.200n 0 3650.000n 0
-+ 3650.200n {vdd} 3850.000n {vdd} 3850.200n 0 4050.000n 0 4050.200n {vdd} 4250.000n {vdd}
-+ 4250.200n 0 4450.000n 0 4450.200n {vdd} 4650.000n {vdd} 4650.200n 0 4750.000n 0
+vaddr1 addr1_source 0 pwl(0.000n 0 3150.000n 0 3150.200n {vdd} 3550.000n {vdd} 3550.200n 0 3950.000n 0
++ 3950.200n {vdd} 4350.000n {vdd} 4350.200n 0 4750.000n 0 4750.200n {vdd} 5150.000n {vdd}
++ 5150.200n 0 5550.000n 0 5550.200n {vdd} 5950.000n {vdd} 5950.200n 0 6150.000n 0
++ 6150.200n {vdd} 6350.000n {vdd} 6350.200n 0 6550.000n 0 6550.200n {vdd} 6750.000n {vdd}
++ 6750.200n 0 6950.000n 0 6950.200n {vdd} 7150.000n {vdd} 7150.200n 0 7350.000n 0
++ 7350.200n {vdd})
+raddr1 addr1_source addr1 100
+vaddr2 addr2_source 0 pwl(0.000n 0 3550.000n 0 3550.200n {vdd} 4350.000n {vdd} 4350.200n 0 5150.000n 0
++ 5150.200n {vdd} 5950.000n {vdd} 5950.200n 0 6350.000n 0 6350.200n {vdd} 6750.000n {vdd}
++ 6750.200n 0 7150.000n 0 7150.200n {vdd})
+raddr2 addr2_source addr2 100
+vaddr3 addr3_source 0 pwl(0.000n 0 4350.000n 0 4350.200n {vdd} 5950.000n {vdd} 5950.200n 0 6750.000n 0
++ 6750.200n {vdd})
+raddr3 addr3_source addr3 100
+vskew0 skew0_source 0 pwl(0.000n 0 2750.000n 0 2750.200n {vdd} 2850.000n {vdd} 2850.200n 0 2950.000n 0
++ 2950.200n {vdd} 3050.000n {vdd} 3050.200n 0 3150.000n 0 3150.200n {vdd} 3250.000n {vdd}
++ 3250.200n 0 3350.000n 0 3350.200n {vdd} 3450.000n {vdd} 3450.200n 0 3550.000n 0
++ 3550.200n {vdd} 3650.000n {vdd} 3650.200n 0 3750.000n 0 3750.200n {vdd} 3850.000n {vdd}
++ 3850.200n 0 3950.000n 0 3950.200n {vdd} 4050.000n {vdd} 4050.200n 0 4150.000n 0
++ 4150.200n {vdd} 4250.000n {vdd} 4250.200n 0 4350.000n 0 4350.200n {vdd} 4450.000n {vdd}
++ 4450.200n 0 4550.000n 0 4550.200n {vdd} 4650.000n {vdd} 4650.200n 0 4750.000n 0
 + 4750.200n {vdd} 4850.000n {vdd} 4850.200n 0 4950.000n 0 4950.200n {vdd} 5050.000n {vdd}
 + 5050.200n 0 5150.000n 0 5150.200n {vdd} 5250.000n {vdd} 5250.200n 0 5350.000n 0
-+ 5350.200n {vdd})
-raddr1 addr1_source addr1 100
-vaddr2 addr2_source 0 pwl(0.000n 0 3450.000n 0 3450.200n {vdd} 3850.000n {vdd} 3850.200n 0 4250.000n 0
-+ 4250.200n {vdd} 4650.000n {vdd} 4650.200n 0 4850.000n 0 4850.200n {vdd} 5050.000n {vdd}
-+ 5050.200n 0 5250.000n 0 5250.200n {vdd})
-raddr2 addr2_source addr2 100
-vaddr3 addr3_source 0 pwl(0.000n 0 3850.000n 0 3850.200n {vdd} 4650.000n {vdd} 4650.200n 0 5050.000n 0
-+ 5050.200n {vdd})
-raddr3 addr3_source addr3 100
-vskew0 skew0_source 0 pwl(0.000n 0 3050.000n 0 3050.200n {vdd} 3100.000n {vdd} 3100.200n 0 3150.000n 0
-+ 3150.200n {vdd} 3200.000n {vdd} 3200.200n 0 3250.000n 0 3250.200n {vdd} 3300.000n {vdd}
-+ 3300.200n 0 3350.000n 0 3350.200n {vdd} 3400.000n {vdd} 3400.200n 0 3450.000n 0
-+ 3450.200n {vdd} 3500.000n {vdd} 3500.200n 0 3550.000n 0 3550.200n {vdd} 3600.000n {vdd}
-+ 3600.200n 0 3650.000n 0 3650.200n {vdd} 3700.000n {vdd} 3700.200n 0 3750.000n 0
-+ 3750.200n {vdd} 3800.000n {vdd} 3800.200n 0 3850.000n 0 3850.200n {vdd} 3900.000n {vdd}
-+ 3900.200n 0 3950.000n 0 3950.200n {vdd} 4000.000n {vdd} 4000.200n 0 4050.000n 0
-+ 4050.200n {vdd} 4100.000n {vdd} 4100.200n 0 4150.000n 0 4150.200n {vdd} 4200.000n {vdd}
-+ 4200.200n 0 4250.000n 0 4250.200n {vdd} 4300.000n {vdd} 4300.200n 0 4350.000n 0
-+ 4350.200n {vdd} 4400.000n {vdd} 4400.200n 0 4450.000n 0 4450.200n {vdd} 4500.000n {vdd}
-+ 4500.200n 0 4550.000n 0 4550.200n {vdd} 4600.000n {vdd} 4600.200n 0)
++ 5350.200n {vdd} 5450.000n {vdd} 5450.200n 0 5550.000n 0 5550.200n {vdd} 5650.000n {vdd}
++ 5650.200n 0 5750.000n 0 5750.200n {vdd} 5850.000n {vdd} 5850.200n 0)
 rskew0 skew0_source skew0 100
-vskew1 skew1_source 0 pwl(0.000n 0 3100.000n 0 3100.200n {vdd} 3150.000n {vdd} 3150.200n 0 3200.000n 0
-+ 3200.200n {vdd} 3250.000n {vdd} 3250.200n 0 3300.000n 0 3300.200n {vdd} 3350.000n {vdd}
-+ 3350.200n 0 3400.000n 0 3400.200n {vdd} 3450.000n {vdd} 3450.200n 0 3500.000n 0
-+ 3500.200n {vdd} 3550.000n {vdd} 3550.200n 0 3600.000n 0 3600.200n {vdd} 3650.000n {vdd}
-+ 3650.200n 0 3700.000n 0 3700.200n {vdd} 3750.000n {vdd} 3750.200n 0 3800.000n 0
-+ 3800.200n {vdd} 3850.000n {vdd} 3850.200n 0 3900.000n 0 3900.200n {vdd} 3950.000n {vdd}
-+ 3950.200n 0 4000.000n 0 4000.200n {vdd} 4050.000n {vdd} 4050.200n 0 4100.000n 0
-+ 4100.200n {vdd} 4150.000n {vdd} 4150.200n 0 4200.000n 0 4200.200n {vdd} 4250.000n {vdd}
-+ 4250.200n 0 4300.000n 0 4300.200n {vdd} 4350.000n {vdd} 4350.200n 0 4400.000n 0
-+ 4400.200n {vdd} 4450.000n {vdd} 4450.200n 0 4500.000n 0 4500.200n {vdd} 4550.000n {vdd}
-+ 4550.200n 0 4600.000n 0 4600.200n {vdd} 4650.000n {vdd} 4650.200n 0)
+vskew1 skew1_source 0 pwl(0.000n 0 2850.000n 0 2850.200n {vdd} 2950.000n {vdd} 2950.200n 0 3050.000n 0
++ 3050.200n {vdd} 3150.000n {vdd} 3150.200n 0 3250.000n 0 3250.200n {vdd} 3350.000n {vdd}
++ 3350.200n 0 3450.000n 0 3450.200n {vdd} 3550.000n {vdd} 3550.200n 0 3650.000n 0
++ 3650.200n {vdd} 3750.000n {vdd} 3750.200n 0 3850.000n 0 3850.200n {vdd} 3950.000n {vdd}
++ 3950.200n 0 4050.000n 0 4050.200n {vdd} 4150.000n {vdd} 4150.200n 0 4250.000n 0
++ 4250.200n {vdd} 4350.000n {vdd} 4350.200n 0 4450.000n 0 4450.200n {vdd} 4550.000n {vdd}
++ 4550.200n 0 4650.000n 0 4650.200n {vdd} 4750.000n {vdd} 4750.200n 0 4850.000n 0
++ 4850.200n {vdd} 4950.000n {vdd} 4950.200n 0 5050.000n 0 5050.200n {vdd} 5150.000n {vdd}
++ 5150.200n 0 5250.000n 0 5250.200n {vdd} 5350.000n {vdd} 5350.200n 0 5450.000n 0
++ 5450.200n {vdd} 5550.000n {vdd} 5550.200n 0 5650.000n 0 5650.200n {vdd} 5750.000n {vdd}
++ 5750.200n 0 5850.000n 0 5850.200n {vdd} 5950.000n {vdd} 5950.200n 0)
 rskew1 skew1_source skew1 100
 ven en_source 0 pwl(0.000n {vdd})
 ren en_source en 100
@@ -75,35 +75,35 @@ xctrl clk rst_n en rd addr0 addr1 addr2 addr3 skew0 skew1 sa norm skp skn wlin0 
 
 * COLUMN WITH BENCH OFFSETS
 xdut vdd 0 ibias en norm skp skn wlin0 wlin1 wlin2 wlin3 wlin4 wlin5 wlin6 wlin7 wlin8 wlin9 wlin10 wlin11 wlin12 wlin13 wlin14 wlin15 wlin16 code0 code1 code2 code3 code4 cal lclk sa ga gb gr gac gbc gra grb bakpuf_harness
-vgate_a gac ga pwl(0.000n 0.0000m 3075.000n 0.0000m 3075.200n 30.0000m 3175.000n 30.0000m 3175.200n -5.0000m 3275.000n -5.0000m
-+ 3275.200n -30.0000m 3375.000n -30.0000m 3375.200n 5.0000m 3475.000n 5.0000m 3475.200n 30.0000m 3575.000n 30.0000m
-+ 3575.200n -5.0000m 3675.000n -5.0000m 3675.200n -30.0000m 3775.000n -30.0000m 3775.200n 5.0000m 3875.000n 5.0000m
-+ 3875.200n 30.0000m 3975.000n 30.0000m 3975.200n -5.0000m 4075.000n -5.0000m 4075.200n -30.0000m 4175.000n -30.0000m
-+ 4175.200n 5.0000m 4275.000n 5.0000m 4275.200n 30.0000m 4375.000n 30.0000m 4375.200n -5.0000m 4475.000n -5.0000m
-+ 4475.200n -30.0000m 4575.000n -30.0000m 4575.200n 5.0000m 4675.000n 5.0000m 4675.200n 30.0000m 4725.000n 30.0000m
-+ 4725.200n -5.0000m 4775.000n -5.0000m 4775.200n -30.0000m 4825.000n -30.0000m 4825.200n 5.0000m 4875.000n 5.0000m
-+ 4875.200n 30.0000m 4925.000n 30.0000m 4925.200n -5.0000m 4975.000n -5.0000m 4975.200n -30.0000m 5025.000n -30.0000m
-+ 5025.200n 5.0000m 5075.000n 5.0000m 5075.200n 30.0000m 5125.000n 30.0000m 5125.200n -5.0000m 5175.000n -5.0000m
-+ 5175.200n -30.0000m 5225.000n -30.0000m 5225.200n 5.0000m 5275.000n 5.0000m 5275.200n 30.0000m 5325.000n 30.0000m
-+ 5325.200n -5.0000m 5375.000n -5.0000m 5375.200n -30.0000m 5425.000n -30.0000m 5425.200n 5.0000m)
-vgate_b gbc gb pwl(0.000n 0.0000m 3075.000n 0.0000m 3075.200n -30.0000m 3175.000n -30.0000m 3175.200n 5.0000m 3275.000n 5.0000m
-+ 3275.200n 30.0000m 3375.000n 30.0000m 3375.200n -5.0000m 3475.000n -5.0000m 3475.200n -30.0000m 3575.000n -30.0000m
-+ 3575.200n 5.0000m 3675.000n 5.0000m 3675.200n 30.0000m 3775.000n 30.0000m 3775.200n -5.0000m 3875.000n -5.0000m
-+ 3875.200n -30.0000m 3975.000n -30.0000m 3975.200n 5.0000m 4075.000n 5.0000m 4075.200n 30.0000m 4175.000n 30.0000m
-+ 4175.200n -5.0000m 4275.000n -5.0000m 4275.200n -30.0000m 4375.000n -30.0000m 4375.200n 5.0000m 4475.000n 5.0000m
-+ 4475.200n 30.0000m 4575.000n 30.0000m 4575.200n -5.0000m 4675.000n -5.0000m 4675.200n -30.0000m 4725.000n -30.0000m
-+ 4725.200n 5.0000m 4775.000n 5.0000m 4775.200n 30.0000m 4825.000n 30.0000m 4825.200n -5.0000m 4875.000n -5.0000m
-+ 4875.200n -30.0000m 4925.000n -30.0000m 4925.200n 5.0000m 4975.000n 5.0000m 4975.200n 30.0000m 5025.000n 30.0000m
-+ 5025.200n -5.0000m 5075.000n -5.0000m 5075.200n -30.0000m 5125.000n -30.0000m 5125.200n 5.0000m 5175.000n 5.0000m
-+ 5175.200n 30.0000m 5225.000n 30.0000m 5225.200n -5.0000m 5275.000n -5.0000m 5275.200n -30.0000m 5325.000n -30.0000m
-+ 5325.200n 5.0000m 5375.000n 5.0000m 5375.200n 30.0000m 5425.000n 30.0000m 5425.200n -5.0000m)
+vgate_a gac ga pwl(0.000n 0.0000m 2775.000n 0.0000m 2775.200n 30.0000m 2975.000n 30.0000m 2975.200n -5.0000m 3175.000n -5.0000m
++ 3175.200n -30.0000m 3375.000n -30.0000m 3375.200n 5.0000m 3575.000n 5.0000m 3575.200n 30.0000m 3775.000n 30.0000m
++ 3775.200n -5.0000m 3975.000n -5.0000m 3975.200n -30.0000m 4175.000n -30.0000m 4175.200n 5.0000m 4375.000n 5.0000m
++ 4375.200n 30.0000m 4575.000n 30.0000m 4575.200n -5.0000m 4775.000n -5.0000m 4775.200n -30.0000m 4975.000n -30.0000m
++ 4975.200n 5.0000m 5175.000n 5.0000m 5175.200n 30.0000m 5375.000n 30.0000m 5375.200n -5.0000m 5575.000n -5.0000m
++ 5575.200n -30.0000m 5775.000n -30.0000m 5775.200n 5.0000m 5975.000n 5.0000m 5975.200n 30.0000m 6075.000n 30.0000m
++ 6075.200n -5.0000m 6175.000n -5.0000m 6175.200n -30.0000m 6275.000n -30.0000m 6275.200n 5.0000m 6375.000n 5.0000m
++ 6375.200n 30.0000m 6475.000n 30.0000m 6475.200n -5.0000m 6575.000n -5.0000m 6575.200n -30.0000m 6675.000n -30.0000m
++ 6675.200n 5.0000m 6775.000n 5.0000m 6775.200n 30.0000m 6875.000n 30.0000m 6875.200n -5.0000m 6975.000n -5.0000m
++ 6975.200n -30.0000m 7075.000n -30.0000m 7075.200n 5.0000m 7175.000n 5.0000m 7175.200n 30.0000m 7275.000n 30.0000m
++ 7275.200n -5.0000m 7375.000n -5.0000m 7375.200n -30.0000m 7475.000n -30.0000m 7475.200n 5.0000m)
+vgate_b gbc gb pwl(0.000n 0.0000m 2775.000n 0.0000m 2775.200n -30.0000m 2975.000n -30.0000m 2975.200n 5.0000m 3175.000n 5.0000m
++ 3175.200n 30.0000m 3375.000n 30.0000m 3375.200n -5.0000m 3575.000n -5.0000m 3575.200n -30.0000m 3775.000n -30.0000m
++ 3775.200n 5.0000m 3975.000n 5.0000m 3975.200n 30.0000m 4175.000n 30.0000m 4175.200n -5.0000m 4375.000n -5.0000m
++ 4375.200n -30.0000m 4575.000n -30.0000m 4575.200n 5.0000m 4775.000n 5.0000m 4775.200n 30.0000m 4975.000n 30.0000m
++ 4975.200n -5.0000m 5175.000n -5.0000m 5175.200n -30.0000m 5375.000n -30.0000m 5375.200n 5.0000m 5575.000n 5.0000m
++ 5575.200n 30.0000m 5775.000n 30.0000m 5775.200n -5.0000m 5975.000n -5.0000m 5975.200n -30.0000m 6075.000n -30.0000m
++ 6075.200n 5.0000m 6175.000n 5.0000m 6175.200n 30.0000m 6275.000n 30.0000m 6275.200n -5.0000m 6375.000n -5.0000m
++ 6375.200n -30.0000m 6475.000n -30.0000m 6475.200n 5.0000m 6575.000n 5.0000m 6575.200n 30.0000m 6675.000n 30.0000m
++ 6675.200n -5.0000m 6775.000n -5.0000m 6775.200n -30.0000m 6875.000n -30.0000m 6875.200n 5.0000m 6975.000n 5.0000m
++ 6975.200n 30.0000m 7075.000n 30.0000m 7075.200n -5.0000m 7175.000n -5.0000m 7175.200n -30.0000m 7275.000n -30.0000m
++ 7275.200n 5.0000m 7375.000n 5.0000m 7375.200n 30.0000m 7475.000n 30.0000m 7475.200n -5.0000m)
 vref_a gra gr pwl(0.000n 0.0000m)
 vref_b grb gr pwl(0.000n -0.0000m)
 
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(cal_done) v(dvalid) v(dout) v(lclk) v(sa) v(xdut.bla) v(xdut.blb) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
-tran 0.5n 5725.0n
+tran 0.5n 7825.0n
 wrdata waves.txt v(clk) v(rst_n) v(cal_done) v(dvalid) v(dout) v(lclk) v(sa) v(xdut.bla) v(xdut.blb) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 .endc
 .end

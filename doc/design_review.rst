@@ -92,3 +92,113 @@ fix that was taken and the test or run that covers it.
        mobility temperature coefficients taken from a cited source and labelled as
        assumptions, and print the kit-only figure beside it.
      - model bench (not built yet, listed as pending)
+
+Review of the first landing
+---------------------------
+
+The landed schematic was read again with its waveforms at each corner and with runs of the
+project's benches under other stimulus. Six cases were shown beyond the rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 14 28 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - 3 mV at the cell gates gave 18.6 mV at the latch at tt and 14.1 mV at slow_cold, but
+       4.6 mV at fast_hot and 4.3 mV at ff, 1.62 V, 125 C, because the bleeds carried nearly
+       the whole branch and ran in triode with the bit lines near VDD.
+     - thin margin on read_sign
+     - The bleeds are copies of a replica of the tail, so the lvt diodes carry a fixed share
+       near strong inversion, and the cell cascodes are lvt. The DC gain is at least 5 at
+       every code and corner, and the latch is given at least 15 mV for 3 mV.
+     - core_dc bench (rows preamp_gain, bitline_level); read bench (rows read_decision_margin
+       and read_decision_margin_ff_low)
+   * - D2
+     - The calibration left 1.63 mV at slow_cold against a rounding bound near 0.7 mV.
+     - margin on offset_after_cal
+     - The search and the reads decide at one instant, 75 ns after the bit lines are
+       released, with settled bit lines. The rest is the reference pair's gain against a
+       cell's, which differs with temperature because the pair is long and the cell short
+       (see the project row's pending entry).
+     - cal bench at every corner (row offset_after_cal and the project row cal_residual)
+   * - D3
+     - ``benches/core_dc.sp`` placed puf_column without its include and modelled the DAC
+       with ideal sources, and no target ran it.
+     - a bench that nothing runs
+     - Replaced by a configured DC bench of the real column, preamplifier, DAC and latch,
+       which prints the gain and the bit-line levels at codes 0, 16 and 31.
+     - core_dc bench at every corner
+   * - D4
+     - The trim range reached 11.9 mV on its near side against untrimmed offsets up to
+       8.2 mV over 20 samples, about three sigma.
+     - yield on offset_trimmed_mc
+     - The untrimmed offset fell with the settled preamplifier gain, which divides the
+       latch's share, and the trim bench reports the range against the samples' sigma.
+     - trim bench (figure range_sigma)
+   * - D5
+     - Both clock gates of the controller are hand-written latches, and one transistor-level
+       run at reltol = 1e-3 never reached CAL_DONE.
+     - a controller that may hang on silicon
+     - Not built yet: the kit's integrated clock gate comes with the controller's flow.
+     - listed as pending (ctrl_clock_margin)
+   * - D6
+     - The bit lines jump above VDD when the latch resets and dip at each decision, common
+       mode on the schematic but differential in layout if the latch's input coupling is
+       uneven.
+     - layout sensitivity of read_sign
+     - The latch's input pair is a cross-quad and the two bit lines are routed as mirror
+       images between VSS shields. Their extracted wire capacitances are 69.5 fF and 69.9 fF.
+     - core_read on the extracted core; the planted layout fault runs one bit line beside
+       the latch clock's inverted line
+
+Review of the plan for the drawn core
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 14 28 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At fast_hot the bit lines settled at a DC gain near 1.5, so no later decision could
+       reach 15 mV at the latch.
+     - the D1 goal fails at fast_hot
+     - The bit-line common mode is set by the bleed replica, not by the diode's threshold,
+       for a settled gain of 7.7 to 10.3 over the corners.
+     - core_dc and read benches at every corner and at ff, 1.62 V, 125 C
+   * - E2
+     - A decision at the second falling edge makes each search read two cycles, which with
+       five votes a bit ends at cycle 74.
+     - blocks cal_cycles
+     - Three votes a bit, each read two cycles like a cell read, so CAL_DONE stays at
+       cycle 49.
+     - cal bench (cal_cycles); logic bench
+   * - E3
+     - A dlclkp clocked from the inverted clock holds LCLK low through power-down when EN
+       falls with CLK low and the enable set.
+     - would break the logic bench
+     - Not built yet: the clock gates keep their landed form until the controller's flow.
+     - logic bench EN cases (not built yet for the dlclkp)
+   * - E4
+     - With the core drawn, the trim bench could fall back to schematics quietly, and the
+       supply bench's nodeset named an inner node of the SR latch that the extraction renames.
+     - schematic figures passed off as drawn ones
+     - The trim bench takes every block from the netlist that signoff supplies and fails when
+       one is missing, and says that it simulates schematics. The supply bench sets the SR
+       latch through DOUT.
+     - trim and supply benches; test of the trim bench's includes
+   * - E5
+     - CI would pass 30 minutes with the drawn core, its fault and the longer cal bench.
+     - CI over its aim
+     - A 0.5 ns print step (the figures moved by 0.003 mV), shorter calibration ramps, and
+       both configurations run side by side.
+     - CI wall time on a clean clone

@@ -24,7 +24,7 @@ module puf_ctrl (
 );
 
   localparam int SETTLE_CYCLES = 16;
-  localparam int READS_PER_BIT = 5;
+  localparam int READS_PER_BIT = 3;
 
   typedef enum logic [1:0] {
     START  = 2'd0,
@@ -78,11 +78,12 @@ module puf_ctrl (
   logic [2:0] bit_index;
   logic [2:0] ones;         // reads of 1 for the bit under test
   logic       cal_read;     // latch evaluates in this cycle for the search
+  logic       read_first;   // first cycle of a cell read, latch in reset
   logic       user_read;    // latch evaluates in this cycle for a cell read
   logic       accept;
   logic [2:0] vote;
 
-  assign accept = RD && CAL_DONE && (SKEW != 2'b11);
+  assign accept = RD && CAL_DONE && (SKEW != 2'b11) && !read_first;
   assign vote   = ones + {2'b00, SA};
 
   always_ff @(posedge core_clk or negedge async_reset_n) begin
@@ -118,16 +119,11 @@ module puf_ctrl (
         end
 
         SEARCH: begin
-          if (count == 4'd0) begin
-            count    <= 4'd1;
-            cal_read <= 1'b1;
-          end else if (count < 4'(READS_PER_BIT)) begin
-            count    <= count + 4'd1;
-            ones     <= vote;
-            cal_read <= 1'b1;
-          end else begin
+          // A search read takes two cycles, as a cell read does, so both decide 75 ns after
+          // the bit lines are released: an idle cycle (even count) and a read cycle (odd).
+          if (count == 4'(2 * READS_PER_BIT - 1)) begin
             // SA = 1 means side A carries too much, so a majority of 1 clears the bit.
-            if (vote >= 3'd3)
+            if (vote >= 3'(READS_PER_BIT / 2 + 1))
               CODE[bit_index] <= 1'b0;
             count    <= '0;
             ones     <= '0;
@@ -141,6 +137,11 @@ module puf_ctrl (
               bit_index           <= bit_index - 3'd1;
               CODE[bit_index - 1] <= 1'b1;
             end
+          end else begin
+            count    <= count + 4'd1;
+            cal_read <= ~count[0];
+            if (count[0])
+              ones <= vote;
           end
         end
 
@@ -150,19 +151,24 @@ module puf_ctrl (
   end
 
   // CELL READS
-  // NORM parks the gate lines on GL between reads once the block is running.
+  // A read holds its word line for two cycles and the latch decides in the second, 75 ns
+  // after the word line rises, because the bit lines settle in about four time constants of
+  // their 100 fF. A request in the second cycle is ignored. NORM parks the gate lines on GL
+  // between reads once the block is running.
   always_ff @(posedge core_clk or negedge async_reset_n) begin
     if (!async_reset_n) begin
-      WL        <= '0;
-      NORM      <= 1'b0;
-      SKP       <= 1'b0;
-      SKN       <= 1'b0;
-      user_read <= 1'b0;
-      DOUT      <= 1'b0;
-      DVALID    <= 1'b0;
+      WL         <= '0;
+      NORM       <= 1'b0;
+      SKP        <= 1'b0;
+      SKN        <= 1'b0;
+      read_first <= 1'b0;
+      user_read  <= 1'b0;
+      DOUT       <= 1'b0;
+      DVALID     <= 1'b0;
     end else begin
-      user_read <= accept;
-      DVALID    <= user_read;
+      read_first <= accept;
+      user_read  <= read_first;
+      DVALID     <= user_read;
       if (user_read)
         DOUT <= SA;
 
@@ -171,7 +177,7 @@ module puf_ctrl (
         NORM <= (SKEW == 2'b00);
         SKP  <= (SKEW == 2'b01);
         SKN  <= (SKEW == 2'b10);
-      end else begin
+      end else if (!read_first) begin
         WL   <= '0;
         NORM <= 1'b1;
         SKP  <= 1'b0;

@@ -17,11 +17,13 @@ import puf_measure as pm
 ROOT = Path(__file__).resolve().parents[1]
 
 PERIOD = 50e-9                 # 20 MHz
+READ_CYCLES = 2                # a read holds its word line two cycles
+DECISION = 1.5 * PERIOD        # from a read's edge to the latch's decision
 FIRST_EDGE = 25e-9             # first rising CLK edge
 EDGE = 0.2e-9                  # bench edges
 PRINT_STEP = 0.5e-9            # also the largest time step; edges and decisions set their own
 RESET_CYCLES = 3
-CAL_CYCLES = 58                # reset release to the first read, limit 64 with margin
+CAL_CYCLES = 52                # reset release to the first read, three cycles after CAL_DONE
 SKEW_CODE = {"none": 0, "plus": 1, "minus": 2}
 WAVES = ["clk", "rst_n", "cal_done", "dvalid", "dout", "lclk", "sa", "bla", "blb"] + [
     f"wl{cell}" for cell in range(16)]
@@ -77,7 +79,7 @@ def enrol_schedule():
 
 
 RAMP_CELL = 5
-RAMP_HALF_MV = 4.0
+RAMP_HALF_MV = 3.0
 RAMP_STEP_MV = 0.25
 
 
@@ -108,8 +110,8 @@ def timeline(phases):
     for phase in phases:
         release = n
         first = release + CAL_CYCLES
-        plan.append((release, [first + k for k in range(len(phase.reads))]))
-        n = first + len(phase.reads) + 2 + RESET_CYCLES
+        plan.append((release, [first + READ_CYCLES * k for k in range(len(phase.reads))]))
+        n = first + READ_CYCLES * len(phase.reads) + 2 + RESET_CYCLES
     return plan, n
 
 
@@ -230,17 +232,17 @@ def read_results(directory, bench):
     time, wave = pm.read_wrdata(Path(directory) / "waves.txt", WAVES)
     vdd = float(np.max(wave["clk"]))
     scheduled = [n for _, edges in plan for n in edges]
-    # DVALID stays high through back-to-back reads, so it is sampled once a cycle
+    # DVALID is sampled once a cycle, half a cycle after each edge
     cycles = np.arange(int((time[-1] - FIRST_EDGE) / PERIOD))
     valid = pm.logic(pm.sample(time, wave["dvalid"], edge(cycles) + PERIOD / 2), vdd)
-    answered = set((cycles[valid == 1] - 1).tolist())
+    answered = set((cycles[valid == 1] - READ_CYCLES).tolist())
     if answered != set(scheduled):
         raise pm.MeasureError(f"{len(answered)} reads came back, {len(scheduled)} were made, "
                               f"{len(answered ^ set(scheduled))} cycles differ")
     results = []
     flat = [(phase, read) for phase in phases for read in phase.reads]
     for (phase, read), n in zip(flat, scheduled):
-        bit = int(pm.logic(pm.sample(time, wave["dout"], edge(n + 1) + PERIOD / 2), vdd)[0])
+        bit = int(pm.logic(pm.sample(time, wave["dout"], edge(n + READ_CYCLES) + PERIOD / 2), vdd)[0])
         word_line = wave[f"wl{read.cell}"]
         wl_high = float(np.max(word_line))
         if pm.sample(time, word_line, edge(n) + PERIOD / 2)[0] < wl_high / 2:
@@ -250,7 +252,7 @@ def read_results(directory, bench):
         rises = rises[(rises > edge(n) - 1e-9) & (rises < edge(n) + PERIOD / 2)]
         selected = rises[0] if rises.size else edge(n)
         decided = pm.crossings(time, wave["sa"], vdd / 2, rising=bool(bit))
-        decided = decided[(decided > edge(n) + PERIOD / 2) & (decided < edge(n + 1))]
+        decided = decided[(decided > edge(n) + DECISION) & (decided < edge(n + READ_CYCLES))]
         results.append({"phase": phase, "read": read, "bit": bit, "edge": n,
                         "t_select": selected,
                         "t_decided": decided[0] if decided.size else None})
@@ -265,13 +267,13 @@ def read_figures(directory):
     for r in judged:
         # the latch output moves only when the bit differs from the last one: otherwise
         # it settled at the evaluation edge, the latest instant it can be taken from
-        end = r["t_decided"] if r["t_decided"] is not None else edge(r["edge"]) + PERIOD / 2
+        end = r["t_decided"] if r["t_decided"] is not None else edge(r["edge"]) + DECISION
         times.append(end - r["t_select"])
     margin = decision_margin(time, wave, judged, vdd)
     bl_mean = 0.5 * (wave["bla"] + wave["blb"])
     in_reads = np.zeros_like(time, dtype=bool)
     for r in judged:
-        in_reads |= (time > edge(r["edge"])) & (time < edge(r["edge"]) + PERIOD / 2)
+        in_reads |= (time > edge(r["edge"])) & (time < edge(r["edge"]) + DECISION)
     return {"sign_errors": errors, "t_read_ns": max(times) * 1e9,
             "bl_common_min_v": float(np.min(bl_mean[in_reads])),
             "bl_decision_min_mv": margin * 1e3}
@@ -288,7 +290,7 @@ def decision_margin(time, wave, reads, vdd):
     margins = []
     for r in reads:
         start = edge(r["edge"])
-        decision = falls[(falls > start) & (falls < start + PERIOD)]
+        decision = falls[(falls > start) & (falls < start + READ_CYCLES * PERIOD)]
         if decision.size != 1:
             raise pm.MeasureError(f"{decision.size} latch decisions in the read at edge {r['edge']}")
         difference = pm.sample(time, wave["blb"] - wave["bla"], decision[0])[0]

@@ -45,7 +45,7 @@ def read_window():
     """Rising edges that open and close the continuous reads of all 16 cells."""
     plan, _ = cb.timeline(schedule())
     edges = plan[0][1]
-    return edges[0], edges[-1] + 1
+    return edges[0], edges[-1] + cb.READ_CYCLES
 
 
 # DECK PARTS
@@ -308,20 +308,22 @@ def average(time_points, values, start, end):
 
 
 def check_reading(time_points, wave, vdd):
-    """CAL_DONE high, DVALID high and one latch evaluation in every cycle of the read window."""
+    """CAL_DONE high, and DVALID high and one latch evaluation for every read of the window."""
     first, last = read_window()
     start, end = cb.edge(first), cb.edge(last)
     inside = (time_points >= start) & (time_points <= end)
     if np.min(wave["cal_done"][inside]) < 0.9 * vdd:
         raise pm.MeasureError("read: CAL_DONE is not high over the read window")
     valid = pm.logic(pm.sample(time_points, wave["dvalid"],
-                               [cb.edge(n) + cb.PERIOD / 4 for n in range(first + 1, last + 1)]), vdd)
+                               [cb.edge(n) + cb.PERIOD / 4
+                                for n in range(first + cb.READ_CYCLES, last + 1, cb.READ_CYCLES)]), vdd)
     if not np.all(valid):
         raise pm.MeasureError("read: DVALID drops during the continuous reads")
     falls = pm.crossings(time_points, wave["lclk"], vdd / 2, rising=False)
     evaluations = np.count_nonzero((falls > start) & (falls < end))
-    if evaluations != last - first:
-        raise pm.MeasureError(f"read: {evaluations} latch evaluations in {last - first} cycles")
+    reads = (last - first) // cb.READ_CYCLES
+    if evaluations != reads:
+        raise pm.MeasureError(f"read: {evaluations} latch evaluations for {reads} reads")
     return start, end
 
 

@@ -14,8 +14,8 @@ CELLS = ("bias", "skew_ladder", "gate_ota", "puf_refpair", "sa_preamp", "trim_da
 
 CODES = 32
 START_CODE = 16
-BRACKET_MV = 64.0
-STEPS = 12
+BRACKET_MV = 40.0
+STEPS = 10
 FALL_NS = 1.0
 SAMPLE_NS = 10.0
 STEP_NS = 0.2

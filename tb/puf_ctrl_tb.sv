@@ -115,12 +115,16 @@ module puf_ctrl_tb;
   endtask
 
   task automatic set_offsets(input real amp, input real reference, input int seed);
-    int i;
+    int  i;
+    real magnitude;
     amp_mv = amp;
     ref_mv = reference;
     for (i = 0; i < 16; i++) begin
-      // spread of both signs, none closer to the threshold than 3 mV
-      cell_mv[i] = (i % 2 ? -1.0 : 1.0) * (3.0 + 4.0 * real'(i)) + ((seed % 3) - 1) * 0.5;
+      // spread of both signs, none closer to the threshold than 3 mV, skewed reads included
+      magnitude  = 3.0 + 4.0 * real'(i);
+      if (magnitude > SKEW_MV - 4.0)
+        magnitude = magnitude + 8.0;
+      cell_mv[i] = (i % 2 ? -1.0 : 1.0) * magnitude + ((seed % 3) - 1) * 0.5;
     end
   endtask
 
@@ -185,18 +189,20 @@ module puf_ctrl_tb;
   endtask
 
   // Reads of every cell at one skew, back to back with RD held high, refused ones mixed in.
+  // A read takes two cycles, and a request in its second cycle must be ignored.
   task automatic read_cells(input string where, input logic [1:0] skew_value, input bit mix_refused);
-    int  i, issued, valid_seen;
-    bit  expect_valid;
+    int  i, requests, issued, valid_seen;
     bit  expect_dout;
     int  pending_addr;
     bit  pending;
     pending    = 0;
     valid_seen = 0;
     issued     = 0;
-    for (i = 0; i < 16 + (mix_refused ? 4 : 0) + 1; i++) begin
+    requests   = 16 + (mix_refused ? 4 : 0);
+    for (i = 0; i <= requests; i++) begin
+      // FIRST CYCLE
       @(negedge clk);
-      if (i < 16 + (mix_refused ? 4 : 0)) begin
+      if (i < requests) begin
         rd = 1'b1;
         if (mix_refused && i % 5 == 4) begin
           addr = 4'(i);
@@ -212,7 +218,7 @@ module puf_ctrl_tb;
 
       @(posedge clk);
       #1;
-      // result of the previous cycle's read
+      // result of the previous request, two edges after it was taken
       if (pending) begin
         expect_dout = (cell_mv[pending_addr] + amp_mv + skew_of(skew_value) + dac_mv(code, 1'b0)) > 0.0;
         if (dvalid !== 1'b1)
@@ -237,6 +243,28 @@ module puf_ctrl_tb;
           fail($sformatf("%s: word line %b on for a refused or idle cycle", where, wl));
         if (skp !== 1'b0 || skn !== 1'b0)
           fail($sformatf("%s: skew select on for a refused or idle cycle", where));
+      end
+
+      // SECOND CYCLE
+      // Another cell is requested while a read is under way, and nothing may change.
+      @(negedge clk);
+      if (pending) begin
+        addr = pending_addr ^ 4'b0101;
+        skew = skew_value == 2'b00 ? 2'b01 : 2'b00;
+      end else begin
+        idle_inputs();
+      end
+      @(posedge clk);
+      #1;
+      if (dvalid !== 1'b0)
+        fail($sformatf("%s: DVALID one cycle after a request", where));
+      if (pending) begin
+        if (wl !== (16'd1 << pending_addr))
+          fail($sformatf("%s: word lines %b in the second cycle of cell %0d", where, wl, pending_addr));
+        if (norm !== (skew_value == 2'b00) || skp !== (skew_value == 2'b01) || skn !== (skew_value == 2'b10))
+          fail($sformatf("%s: mux selects changed in the second cycle of cell %0d", where, pending_addr));
+      end else if (wl !== 16'd0) begin
+        fail($sformatf("%s: word line %b on after a refused request", where, wl));
       end
     end
     if (valid_seen != 16)

@@ -82,19 +82,20 @@ def test_ramp_that_chatters_or_is_short_fails():
 # DECISION MARGIN
 
 def decision_waves(differences_mv, lclk_falls=1):
-    """Bit lines and LCLK over one read a cycle, each read's BLB - BLA held through its cycle."""
-    time = np.arange(0.0, (len(differences_mv) + 1) * cb.PERIOD, 0.5e-9) + cb.FIRST_EDGE
-    cycle = np.floor((time - cb.FIRST_EDGE) / cb.PERIOD).astype(int)
-    difference = np.array([differences_mv[min(k, len(differences_mv) - 1)] for k in cycle]) * 1e-3
-    phase = (time - cb.FIRST_EDGE) % cb.PERIOD
-    lclk = np.where(phase < cb.PERIOD / 2, 1.8, 0.0)
+    """Bit lines and LCLK over one read every two cycles, each read's BLB - BLA held through it."""
+    span = cb.READ_CYCLES * cb.PERIOD
+    time = np.arange(0.0, (len(differences_mv) + 1) * span, 0.5e-9) + cb.FIRST_EDGE
+    read = np.floor((time - cb.FIRST_EDGE) / span).astype(int)
+    difference = np.array([differences_mv[min(k, len(differences_mv) - 1)] for k in read]) * 1e-3
+    phase = (time - cb.FIRST_EDGE) % span
+    lclk = np.where(phase < cb.DECISION, 1.8, 0.0)
     if lclk_falls == 0:
         lclk[:] = 1.8
     return time, {"bla": 1.0 - difference / 2, "blb": 1.0 + difference / 2, "lclk": lclk}
 
 
 def judged_reads(expected_bits):
-    return [{"read": cb.Read(0, expected=bit), "edge": n} for n, bit in enumerate(expected_bits)]
+    return [{"read": cb.Read(0, expected=bit), "edge": cb.READ_CYCLES * n} for n, bit in enumerate(expected_bits)]
 
 
 def test_decision_margin_known_answer():

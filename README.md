@@ -28,11 +28,12 @@ those that read the same both ways.
 
 After RST_N is released with EN high (or when EN rises) the controller selects the
 reference pair, waits 16 cycles for the gate line to settle, and runs a binary search of
-the DAC code, five reads a bit with a majority vote. CAL_DONE rises 49 cycles after the
-release. A read (RD high with ADDR and SKEW) selects one cell for one cycle. The latch
-decides at the falling clock edge and DOUT and DVALID follow at the next rising edge.
-DOUT is 1 when side A of the cell conducts more. A read before CAL_DONE, or with SKEW = 11,
-is refused and gives no DVALID.
+the DAC code, three reads a bit with a majority vote. CAL_DONE rises 49 cycles after the
+release. A read (RD high with ADDR and SKEW) selects one cell for two cycles, and a request
+in the second cycle is ignored. The latch decides at the second falling edge, 75 ns after
+the word line, once the bit lines have settled, and DOUT and DVALID follow at the next rising
+edge. The search reads the reference pair with the same timing. DOUT is 1 when side A of the
+cell conducts more. A read before CAL_DONE, or with SKEW = 11, is refused and gives no DVALID.
 
 | pin | direction | function |
 |---|---|---|
@@ -42,7 +43,7 @@ is refused and gives no DVALID.
 | RST_N | in | asynchronous assert, synchronous release |
 | EN | in | low holds the controller in reset with its clocks gated and cuts the bias |
 | RD, ADDR[3:0], SKEW[1:0] | in | read request, cell, skew (00 none, 01 +s, 10 -s, 11 refused) |
-| DOUT, DVALID | out | read result, one cycle after the read |
+| DOUT, DVALID | out | read result, two cycles after the read |
 | CAL_DONE, TRIM[4:0] | out | calibration finished, code in use |
 
 ## Results

@@ -138,3 +138,26 @@ Each failure met while building the column, with its cause and the fix that was 
   amplifier is always half an LSB off after the search, and the LSB was 1.4 mV.
 - Fix: the DAC's unit is 36 nA (28 diode units), an LSB of about 1.1 mV, which keeps a range
   of 15.5 LSB each way.
+
+## Bit lines unsettled at the decision on the drawn core
+
+- Symptom: with the extracted core the read bench gave 14.6 mV at the latch for 3 mV at
+  slow_cold and 3.9 mV at fast_hot, against 17.4 mV and 19.9 mV on the schematic, and the
+  +3 mV and -3 mV reads at fast_hot differed as if 2.3 mV of offset were left. A DC sweep of
+  the same extracted core gave the schematic's gain and offset to within 0.01 mV.
+- Cause: the drawn bit lines carry about 70 fF of wire each, five times the estimate, so
+  with a gain of 8 their time constant is about 18 ns and a decision 25 ns after the word line
+  caught them part way.
+- Fix: a read holds its word line for two cycles and the latch decides at the second falling
+  edge, 75 ns after the word line. The search reads the reference pair on the same timing
+  with three votes a bit, so calibration still ends at cycle 49. The extracted core then gave
+  17.4 mV at slow_cold and 19.3 mV at fast_hot.
+
+## A logic bench read with no defined answer
+
+- Symptom: with three votes a bit the logic bench failed one noisy SKP read of cell 7.
+- Cause: the bench put cell 7 at -30.5 mV, 0.5 mV from the threshold of a +30 mV skewed read,
+  under 0.3 mV rms of decision noise, so its expected bit was not defined. Five votes had
+  passed it by chance.
+- Fix: the bench's cell offsets keep every read, skewed ones included, 3 mV or more from the
+  threshold, as its comment already claimed.
