@@ -4,7 +4,7 @@ ENROL_RUN := $(BUILD)/signoff/bakpuf.sim.enrol/spec/enrol/tt
 LAYOUT := $(BUILD)/layout/puf_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: build rtl logic cosim ctrl-spice demo test sigma plots layout layout-plot
+.PHONY: build rtl logic cosim ctrl-spice demo test sigma plots layout layout-plot crossings
 
 build: rtl cosim ctrl-spice layout
 
@@ -52,6 +52,21 @@ $(BUILD)/ctrl/puf_ctrl.spice: rtl/puf_ctrl.sv scripts/synth_ctrl.sh scripts/ctrl
 plots:
 	signoff sim $(SIGNOFF) trim --corner slow_cold --out $(BUILD)/plots
 	python3 scripts/plot_trim.py $(BUILD)/plots/spec/trim doc/plots/trim_slow_cold.png
+
+# CROSSINGS
+# Each block's shortest bench once at slow_cold and at three crossings that the corners leave out,
+# by hand and never in CI. Every bench runs even after one misses a row, and the target fails at the end.
+# signoff sim takes no single mismatch sample, and --samples adds mismatch runs to every bench,
+# so only trim gets it and runs the first two of its fixed seeds.
+crossings: cosim
+	@status=0; corners=slow_cold,fast_hot_low_vdd,slow_cold_rc_low,fast_hot_rc_high; \
+	for bench in core_dc ota; do \
+		signoff sim benches/crossings.toml $$bench --corner $$corners -j 3 --out $(BUILD)/crossings/$$bench || status=1; \
+	done; \
+	signoff sim benches/crossings.toml trim --corner $$corners --samples 2 -j 3 --out $(BUILD)/crossings/trim || status=1; \
+	signoff sim benches/crossings.toml read --corner $$corners -j 3 --out $(BUILD)/crossings/read || status=1; \
+	signoff sim benches/crossings.toml supply --corner fast_hot_low_vdd -j 3 --out $(BUILD)/crossings/supply || status=1; \
+	exit $$status
 
 # LAYOUT
 # Magic returns 0 even when the script fails, so the GDS itself is the test.
