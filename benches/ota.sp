@@ -62,7 +62,7 @@ alterparam vinj = 1
 alterparam iinj = 0
 reset
 op
-echo "NORM operating point (V): VC $&v(vc) GL $&v(gl) GA $&v(ga) GB $&v(gb) GR $&v(gr) CS $&v(cs)"
+echo "NORM operating point (V): VC $&v(vc) GL $&v(gl) GA $&v(ga) GB $&v(gb) GR $&v(gr) BLA $&v(bla)"
 ac dec 40 10 10g
 set voltage_run = $curplot
 alterparam vinj = 0
@@ -90,7 +90,7 @@ alterparam vinj = 1
 alterparam iinj = 0
 reset
 op
-echo "SKP operating point (V): VC $&v(vc) GL $&v(gl) GA $&v(ga) GB $&v(gb) GR $&v(gr) CS $&v(cs)"
+echo "SKP operating point (V): VC $&v(vc) GL $&v(gl) GA $&v(ga) GB $&v(gb) GR $&v(gr) BLA $&v(bla)"
 ac dec 40 10 10g
 set voltage_run = $curplot
 alterparam vinj = 0
@@ -118,7 +118,7 @@ alterparam vinj = 1
 alterparam iinj = 0
 reset
 op
-echo "calibration operating point (V): VC $&v(vc) GL $&v(gl) GA $&v(ga) GB $&v(gb) GR $&v(gr) CS $&v(cs)"
+echo "calibration operating point (V): VC $&v(vc) GL $&v(gl) GA $&v(ga) GB $&v(gb) GR $&v(gr) BLA $&v(bla)"
 ac dec 40 10 10g
 set voltage_run = $curplot
 alterparam vinj = 0

@@ -18,8 +18,8 @@ COSIM = ROOT / "build" / "cosim" / "puf_ctrl_cosim.vvp"
 CTRL = ROOT / "build" / "ctrl" / "puf_ctrl.spice"
 LOAD_FF = 5.0                  # each controller output in the stand-alone deck
 CTRL_RELEASE = 2               # reset release edge of the stand-alone controller
-CTRL_CYCLES = 27               # settling, then the first search step with five latch clocks
-CTRL_LATCH_CLOCKS = 5
+CTRL_CYCLES = 27               # settling, then the first search step with three latch clocks
+CTRL_LATCH_CLOCKS = 3
 PD_CYCLES = 20
 PD_AVERAGE_CYCLES = 10         # last cycles of the power-down run
 

@@ -20,7 +20,7 @@ FALL_NS = 1.0
 SAMPLE_NS = 10.0
 STEP_NS = 0.2
 
-CONNECTIONS = ("straight", "exchanged", "cal")
+CONNECTIONS = ("straight", "exchanged", "cal", "dc_straight", "dc_exchanged")
 FAILURE = re.compile(r"error|fail|interrupt|could not|unknown|no such|not available|too small|singular|abort",
                      re.IGNORECASE)
 
@@ -43,13 +43,19 @@ def includes(header, netlist):
     return [f".include {Path(header).resolve()}", f".include {netlist}"]
 
 
-def bisection(connection, code, vdd):
-    """Control lines that bisect the differential gate input to the flip point at one setting."""
+def bisection_setup(connection, code, vdd):
+    """Control lines that set the drain connection, CAL and the code."""
     straight = connection != "exchanged"
     lines = [f"alter rstraight_a {1 if straight else 1e12:g}", f"alter rstraight_b {1 if straight else 1e12:g}",
              f"alter rexchange_a {1e12 if straight else 1:g}", f"alter rexchange_b {1e12 if straight else 1:g}",
              f"alter vcal dc = {vdd if connection == 'cal' else 0:g}"]
-    lines += [f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0:g}" for bit in range(5)]
+    return lines + [f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0:g}" for bit in range(5)]
+
+
+def bisection(connection, code, vdd):
+    """Control lines that bisect the differential gate input to the flip point at one setting."""
+    straight = connection != "exchanged"
+    lines = bisection_setup(connection, code, vdd)
 
     # DOUT high means side A is ahead. Straight, the flip point then lies below the trial
     # input, and exchanged, above it.
@@ -81,6 +87,22 @@ def bisection(connection, code, vdd):
         "end",
         "let flip = (lo + hi) / 2",
         f"echo \"flip {connection} {code} $&flip\"",
+    ]
+    return lines
+
+
+def static_flip(connection, vdd):
+    """Control lines that find, at the start code, the input where the bit lines cross in DC,
+    which is the preamplifier's and DAC's share of the flip point without the latch."""
+    lines = bisection_setup(connection, START_CODE, vdd)
+    lines += [
+        "alter vgrb dc = 0",
+        f"dc vgra {-BRACKET_MV:g}m {BRACKET_MV:g}m 0.25m",
+        "let difference = v(bla) - v(blb)",
+        "meas dc crossing when difference=0",
+        f"echo \"flip dc_{connection} {START_CODE} $&crossing\"",
+        "destroy all",
+        "setplot const",
     ]
     return lines
 
@@ -133,6 +155,8 @@ def deck(header, netlist, vdd):
         for code in range(CODES):
             lines += bisection(connection, code, vdd)
     lines += bisection("cal", START_CODE, vdd)
+    for connection in ("straight", "exchanged"):
+        lines += static_flip(connection, vdd)
     lines += ["setplot const", "echo \"undecided $&undecided\"", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -145,7 +169,8 @@ def simulation_errors(log_text):
 
 def parse_flips(log_text):
     """Flip points in mV: one per code for each drain connection, and the straight one with CAL high at the start code."""
-    flips = {"straight": np.full(CODES, np.nan), "exchanged": np.full(CODES, np.nan), "cal": np.nan}
+    flips = {"straight": np.full(CODES, np.nan), "exchanged": np.full(CODES, np.nan), "cal": np.nan,
+             "dc_straight": np.nan, "dc_exchanged": np.nan}
     undecided = None
     for line in log_text.splitlines():
         words = line.split()
@@ -160,14 +185,15 @@ def parse_flips(log_text):
             connection, code, value = words[1], int(words[2]), float(words[3]) * 1e3
         except ValueError as error:
             raise pm.MeasureError(f"garbled line: {line!r}") from error
-        if connection == "cal" and code == START_CODE:
-            flips["cal"] = value
-        elif connection != "cal" and 0 <= code < CODES:
+        if connection in ("cal", "dc_straight", "dc_exchanged") and code == START_CODE:
+            flips[connection] = value
+        elif connection in ("straight", "exchanged") and 0 <= code < CODES:
             flips[connection][code] = value
         else:
             raise pm.MeasureError(f"garbled line: {line!r}")
 
-    every = np.concatenate([flips["straight"], flips["exchanged"], [flips["cal"]]])
+    every = np.concatenate([flips["straight"], flips["exchanged"],
+                            [flips["cal"], flips["dc_straight"], flips["dc_exchanged"]]])
     if np.any(np.isnan(every)):
         raise pm.MeasureError(f"{int(np.isnan(every).sum())} flip points missing")
     if np.any(np.abs(every) > BRACKET_MV * (1 - 2.0 ** (1 - STEPS))):
@@ -197,11 +223,16 @@ def trim_figures(flips):
     during_search = -straight - cal_shift
     searched = pm.replay_search(during_search)
 
+    # The DC crossing of the bit lines leaves out the latch, so the rest of the offset at the
+    # start code is the latch's, referred to the gates through the preamplifier.
+    preamp = (flips["dc_exchanged"] - flips["dc_straight"]) / 2
+
     best = int(np.argmin(np.abs(offset)))
     steps = np.diff(offset)
     return {
         "offset_after_abs_mv": abs(offset[best]),
         "offset_before_abs_mv": abs(0.5 * (offset[START_CODE - 1] + offset[START_CODE])),
+        "offset_before_mv": 0.5 * (offset[START_CODE - 1] + offset[START_CODE]),
         "search_residual_abs_mv": abs(offset[searched]),
         "best_code": best,
         "search_code": searched,
@@ -212,6 +243,9 @@ def trim_figures(flips):
         "range_high_mv": offset[-1],
         "reference_pair_mv": float(np.mean(reference_pair)),
         "cal_shift_mv": cal_shift,
+        "offset_preamp_mv": preamp,
+        "offset_latch_mv": offset[START_CODE] - preamp,
+        "range_near_mv": min(-offset[0], offset[-1]),
     }
 
 
@@ -233,10 +267,12 @@ def main():
     (directory / "trim.sp").write_text(text)
     print("trim: reference pair, preamplifier, DAC and latch simulated from their schematics")
 
-    with open(directory / "trim.log", "w") as log:
-        run = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
+    # ngspice writes its notes to stderr unbuffered, and they split the echoed flip lines when
+    # both streams share one file, so the two are kept apart and both are scanned.
+    with open(directory / "trim.log", "w") as log, open(directory / "trim.err", "w") as notes:
+        run = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=directory, stdout=log, stderr=notes)
     text = (directory / "trim.log").read_text(errors="replace")
-    errors = simulation_errors(text)
+    errors = simulation_errors(text) + simulation_errors((directory / "trim.err").read_text(errors="replace"))
     if run.returncode != 0 or errors:
         reason = errors[0] if errors else f"exit status {run.returncode}"
         raise SystemExit(f"ngspice failed ({reason}), see {directory / 'trim.log'}")

@@ -117,11 +117,13 @@ def test_replay_needs_every_code():
 
 # TRIM BENCH
 
-def trim_log(straight, exchanged, cal, undecided=0):
+def trim_log(straight, exchanged, cal, undecided=0, static=(0.9, 1.1)):
     lines = ["Circuit: bakpuf trim", "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000"]
     lines += [f"flip straight {code} {value * 1e-3:.6g}" for code, value in enumerate(straight)]
     lines += [f"flip exchanged {code} {value * 1e-3:.6g}" for code, value in enumerate(exchanged)]
     lines += [f"flip cal {tb.START_CODE} {cal * 1e-3:.6g}", f"undecided {undecided}"]
+    lines += [f"flip dc_straight {tb.START_CODE} {static[0] * 1e-3:.6g}",
+              f"flip dc_exchanged {tb.START_CODE} {static[1] * 1e-3:.6g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -142,6 +144,8 @@ def test_parse_flips_known_answer():
     assert flips["straight"] == pytest.approx(straight, abs=1e-4)
     assert flips["exchanged"] == pytest.approx(exchanged, abs=1e-4)
     assert flips["cal"] == pytest.approx(cal, abs=1e-4)
+    assert flips["dc_straight"] == pytest.approx(0.9, abs=1e-4)
+    assert flips["dc_exchanged"] == pytest.approx(1.1, abs=1e-4)
 
 
 def test_parse_flips_refuses_garbled_lines():
@@ -162,6 +166,8 @@ def test_parse_flips_refuses_missing_or_doubtful_flips():
     with pytest.raises(pm.MeasureError):
         tb.parse_flips(text.replace("undecided 0", ""))
     with pytest.raises(pm.MeasureError):
+        tb.parse_flips(text.replace(f"flip dc_exchanged {tb.START_CODE}", "flip dc_exchanged 3"))
+    with pytest.raises(pm.MeasureError):
         tb.parse_flips(trim_log(straight, exchanged, cal, undecided=2))
     edge = straight.copy()
     edge[0] = tb.BRACKET_MV * (1 - 2.0 ** -tb.STEPS)
@@ -171,15 +177,21 @@ def test_parse_flips_refuses_missing_or_doubtful_flips():
 
 def test_trim_figures_known_answer():
     straight, exchanged, cal = trim_case()
-    figures = tb.trim_figures({"straight": straight, "exchanged": exchanged, "cal": cal})
+    figures = tb.trim_figures({"straight": straight, "exchanged": exchanged, "cal": cal,
+                               "dc_straight": -0.3, "dc_exchanged": 0.5})
     assert figures["offset_after_abs_mv"] == pytest.approx(0.2)
     assert figures["best_code"] == 15
     assert figures["offset_before_abs_mv"] == pytest.approx(0.3)
+    assert figures["offset_before_mv"] == pytest.approx(0.3)
     assert figures["search_code"] == 16
     assert figures["search_residual_abs_mv"] == pytest.approx(0.8)
     assert figures["lsb_mv"] == pytest.approx(1.0)
     assert figures["reference_pair_mv"] == pytest.approx(-0.9)
     assert figures["cal_shift_mv"] == pytest.approx(0.5)
+    # offset 0.8 mV at code 16, of which the DC crossing gives 0.4 mV to the preamplifier
+    assert figures["offset_preamp_mv"] == pytest.approx(0.4)
+    assert figures["offset_latch_mv"] == pytest.approx(0.4)
+    assert figures["range_near_mv"] == pytest.approx(15.2)
 
 
 def test_simulation_errors_are_found():

@@ -161,3 +161,13 @@ Each failure met while building the column, with its cause and the fix that was 
   passed it by chance.
 - Fix: the bench's cell offsets keep every read, skewed ones included, 3 mV or more from the
   threshold, as its comment already claimed.
+
+## Trim runs lost to split log lines
+
+- Symptom: 8 of 20 mismatch samples of the trim bench stopped with a garbled line such as
+  `flip exchanged 10Note: Starting dynamic gmin stepping`.
+- Cause: ngspice writes its notes to stderr unbuffered and its echo to stdout buffered, and
+  with both in one file a note could land inside an echoed flip line. The settled preamplifier
+  needs gmin stepping at about half of its operating points at slow_cold, so notes became common.
+- Fix: the bench keeps ngspice's two streams in separate files, parses the flip lines from
+  stdout only and scans both for errors.
