@@ -1,5 +1,6 @@
 BUILD := build
 SIGNOFF := signoff/bakpuf.toml
+CORE_SIGNOFF := signoff/bakpuf_core.toml
 ENROL_RUN := $(BUILD)/signoff/bakpuf.sim.enrol/spec/enrol/tt
 LAYOUT := $(BUILD)/layout/puf_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -32,9 +33,16 @@ demo: cosim
 	@grep -E '^(enrolled|kept) bits' $(ENROL_RUN)/post.log
 
 # TESTS
+# Both configurations run side by side, the drawn core's on two cores. Each log is printed
+# whole, and the target fails if either run fails.
 test: build
 	python3 -m pytest -q tests
-	signoff run $(SIGNOFF)
+	@status=0; \
+	signoff run $(CORE_SIGNOFF) -j 2 > $(BUILD)/signoff_core.log 2>&1 & core=$$!; \
+	signoff run $(SIGNOFF) -j 6 || status=1; \
+	wait $$core || status=1; \
+	cat $(BUILD)/signoff_core.log; \
+	exit $$status
 
 # SKEW FROM THE CELL PAIR
 # Mismatch of 256 cells at tt, and the ladder step that keeps 70 % of them.
