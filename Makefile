@@ -66,7 +66,7 @@ plots:
 # by hand and never in CI. Every bench runs even after one misses a row, and the target fails at the end.
 # signoff sim takes no single mismatch sample, and --samples adds mismatch runs to every bench,
 # so only trim gets it and runs the first two of its fixed seeds.
-crossings: cosim
+crossings: build
 	@status=0; corners=slow_cold,fast_hot_low_vdd,slow_cold_rc_low,fast_hot_rc_high; \
 	for bench in core_dc ota; do \
 		signoff sim benches/crossings.toml $$bench --corner $$corners -j 3 --out $(BUILD)/crossings/$$bench || status=1; \
