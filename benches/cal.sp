@@ -13,11 +13,11 @@ rbias_source vdd ibias 1g
 * CLOCK AND CONTROLS
 vclk clk_source 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
 rclk clk_source clk 100
-vrst_n rst_n_source 0 pwl(0.000n 0 150.000n 0 150.200n {vdd} 5350.000n {vdd} 5350.200n 0 5500.000n 0
-+ 5500.200n {vdd})
+vrst_n rst_n_source 0 pwl(0.000n 0 150.000n 0 150.200n {vdd} 4750.000n {vdd} 4750.200n 0 4900.000n 0
++ 4900.200n {vdd})
 rrst_n rst_n_source rst_n 100
-vrd rd_source 0 pwl(0.000n 0 2750.000n 0 2750.200n {vdd} 5200.000n {vdd} 5200.200n 0 8100.000n 0
-+ 8100.200n {vdd} 10550.000n {vdd} 10550.200n 0)
+vrd rd_source 0 pwl(0.000n 0 2750.000n 0 2750.200n {vdd} 4600.000n {vdd} 4600.200n 0 7500.000n 0
++ 7500.200n {vdd} 9350.000n {vdd} 9350.200n 0)
 rrd rd_source rd 100
 vaddr0 addr0_source 0 pwl(0.000n 0 2750.000n 0 2750.200n {vdd})
 raddr0 addr0_source addr0 100
@@ -39,47 +39,39 @@ xctrl clk rst_n en rd addr0 addr1 addr2 addr3 skew0 skew1 sa norm skp skn wlin0 
 
 * COLUMN WITH BENCH OFFSETS
 xdut vdd 0 ibias en norm skp skn wlin0 wlin1 wlin2 wlin3 wlin4 wlin5 wlin6 wlin7 wlin8 wlin9 wlin10 wlin11 wlin12 wlin13 wlin14 wlin15 wlin16 code0 code1 code2 code3 code4 cal lclk sa ga gb gr gac gbc gra grb bakpuf_harness
-vgate_a gac ga pwl(0.000n 0.0000m 2775.000n 0.0000m 2775.200n 1.6500m 2875.000n 1.6500m 2875.200n 1.7750m 2975.000n 1.7750m
-+ 2975.200n 1.9000m 3075.000n 1.9000m 3075.200n 2.0250m 3175.000n 2.0250m 3175.200n 2.1500m 3275.000n 2.1500m
-+ 3275.200n 2.2750m 3375.000n 2.2750m 3375.200n 2.4000m 3475.000n 2.4000m 3475.200n 2.5250m 3575.000n 2.5250m
-+ 3575.200n 2.6500m 3675.000n 2.6500m 3675.200n 2.7750m 3775.000n 2.7750m 3775.200n 2.9000m 3875.000n 2.9000m
-+ 3875.200n 3.0250m 3975.000n 3.0250m 3975.200n 3.1500m 4075.000n 3.1500m 4075.200n 3.2750m 4175.000n 3.2750m
-+ 4175.200n 3.4000m 4275.000n 3.4000m 4275.200n 3.5250m 4375.000n 3.5250m 4375.200n 3.6500m 4475.000n 3.6500m
-+ 4475.200n 3.7750m 4575.000n 3.7750m 4575.200n 3.9000m 4675.000n 3.9000m 4675.200n 4.0250m 4775.000n 4.0250m
-+ 4775.200n 4.1500m 4875.000n 4.1500m 4875.200n 4.2750m 4975.000n 4.2750m 4975.200n 4.4000m 5075.000n 4.4000m
-+ 5075.200n 4.5250m 5175.000n 4.5250m 5175.200n 4.6500m 8125.000n 4.6500m 8125.200n -6.3500m 8225.000n -6.3500m
-+ 8225.200n -6.2250m 8325.000n -6.2250m 8325.200n -6.1000m 8425.000n -6.1000m 8425.200n -5.9750m 8525.000n -5.9750m
-+ 8525.200n -5.8500m 8625.000n -5.8500m 8625.200n -5.7250m 8725.000n -5.7250m 8725.200n -5.6000m 8825.000n -5.6000m
-+ 8825.200n -5.4750m 8925.000n -5.4750m 8925.200n -5.3500m 9025.000n -5.3500m 9025.200n -5.2250m 9125.000n -5.2250m
-+ 9125.200n -5.1000m 9225.000n -5.1000m 9225.200n -4.9750m 9325.000n -4.9750m 9325.200n -4.8500m 9425.000n -4.8500m
-+ 9425.200n -4.7250m 9525.000n -4.7250m 9525.200n -4.6000m 9625.000n -4.6000m 9625.200n -4.4750m 9725.000n -4.4750m
-+ 9725.200n -4.3500m 9825.000n -4.3500m 9825.200n -4.2250m 9925.000n -4.2250m 9925.200n -4.1000m 10025.000n -4.1000m
-+ 10025.200n -3.9750m 10125.000n -3.9750m 10125.200n -3.8500m 10225.000n -3.8500m 10225.200n -3.7250m 10325.000n -3.7250m
-+ 10325.200n -3.6000m 10425.000n -3.6000m 10425.200n -3.4750m 10525.000n -3.4750m 10525.200n -3.3500m)
-vgate_b gbc gb pwl(0.000n 0.0000m 2775.000n 0.0000m 2775.200n -1.6500m 2875.000n -1.6500m 2875.200n -1.7750m 2975.000n -1.7750m
-+ 2975.200n -1.9000m 3075.000n -1.9000m 3075.200n -2.0250m 3175.000n -2.0250m 3175.200n -2.1500m 3275.000n -2.1500m
-+ 3275.200n -2.2750m 3375.000n -2.2750m 3375.200n -2.4000m 3475.000n -2.4000m 3475.200n -2.5250m 3575.000n -2.5250m
-+ 3575.200n -2.6500m 3675.000n -2.6500m 3675.200n -2.7750m 3775.000n -2.7750m 3775.200n -2.9000m 3875.000n -2.9000m
-+ 3875.200n -3.0250m 3975.000n -3.0250m 3975.200n -3.1500m 4075.000n -3.1500m 4075.200n -3.2750m 4175.000n -3.2750m
-+ 4175.200n -3.4000m 4275.000n -3.4000m 4275.200n -3.5250m 4375.000n -3.5250m 4375.200n -3.6500m 4475.000n -3.6500m
-+ 4475.200n -3.7750m 4575.000n -3.7750m 4575.200n -3.9000m 4675.000n -3.9000m 4675.200n -4.0250m 4775.000n -4.0250m
-+ 4775.200n -4.1500m 4875.000n -4.1500m 4875.200n -4.2750m 4975.000n -4.2750m 4975.200n -4.4000m 5075.000n -4.4000m
-+ 5075.200n -4.5250m 5175.000n -4.5250m 5175.200n -4.6500m 8125.000n -4.6500m 8125.200n 6.3500m 8225.000n 6.3500m
-+ 8225.200n 6.2250m 8325.000n 6.2250m 8325.200n 6.1000m 8425.000n 6.1000m 8425.200n 5.9750m 8525.000n 5.9750m
-+ 8525.200n 5.8500m 8625.000n 5.8500m 8625.200n 5.7250m 8725.000n 5.7250m 8725.200n 5.6000m 8825.000n 5.6000m
-+ 8825.200n 5.4750m 8925.000n 5.4750m 8925.200n 5.3500m 9025.000n 5.3500m 9025.200n 5.2250m 9125.000n 5.2250m
-+ 9125.200n 5.1000m 9225.000n 5.1000m 9225.200n 4.9750m 9325.000n 4.9750m 9325.200n 4.8500m 9425.000n 4.8500m
-+ 9425.200n 4.7250m 9525.000n 4.7250m 9525.200n 4.6000m 9625.000n 4.6000m 9625.200n 4.4750m 9725.000n 4.4750m
-+ 9725.200n 4.3500m 9825.000n 4.3500m 9825.200n 4.2250m 9925.000n 4.2250m 9925.200n 4.1000m 10025.000n 4.1000m
-+ 10025.200n 3.9750m 10125.000n 3.9750m 10125.200n 3.8500m 10225.000n 3.8500m 10225.200n 3.7250m 10325.000n 3.7250m
-+ 10325.200n 3.6000m 10425.000n 3.6000m 10425.200n 3.4750m 10525.000n 3.4750m 10525.200n 3.3500m)
-vref_a gra gr pwl(0.000n 3.1500m 5375.000n 3.1500m 5375.200n -4.8500m)
-vref_b grb gr pwl(0.000n -3.1500m 5375.000n -3.1500m 5375.200n 4.8500m)
+vgate_a gac ga pwl(0.000n 0.0000m 2775.000n 0.0000m 2775.200n 2.0250m 2875.000n 2.0250m 2875.200n 2.1500m 2975.000n 2.1500m
++ 2975.200n 2.2750m 3075.000n 2.2750m 3075.200n 2.4000m 3175.000n 2.4000m 3175.200n 2.5250m 3275.000n 2.5250m
++ 3275.200n 2.6500m 3375.000n 2.6500m 3375.200n 2.7750m 3475.000n 2.7750m 3475.200n 2.9000m 3575.000n 2.9000m
++ 3575.200n 3.0250m 3675.000n 3.0250m 3675.200n 3.1500m 3775.000n 3.1500m 3775.200n 3.2750m 3875.000n 3.2750m
++ 3875.200n 3.4000m 3975.000n 3.4000m 3975.200n 3.5250m 4075.000n 3.5250m 4075.200n 3.6500m 4175.000n 3.6500m
++ 4175.200n 3.7750m 4275.000n 3.7750m 4275.200n 3.9000m 4375.000n 3.9000m 4375.200n 4.0250m 4475.000n 4.0250m
++ 4475.200n 4.1500m 4575.000n 4.1500m 4575.200n 4.2750m 7525.000n 4.2750m 7525.200n -5.9750m 7625.000n -5.9750m
++ 7625.200n -5.8500m 7725.000n -5.8500m 7725.200n -5.7250m 7825.000n -5.7250m 7825.200n -5.6000m 7925.000n -5.6000m
++ 7925.200n -5.4750m 8025.000n -5.4750m 8025.200n -5.3500m 8125.000n -5.3500m 8125.200n -5.2250m 8225.000n -5.2250m
++ 8225.200n -5.1000m 8325.000n -5.1000m 8325.200n -4.9750m 8425.000n -4.9750m 8425.200n -4.8500m 8525.000n -4.8500m
++ 8525.200n -4.7250m 8625.000n -4.7250m 8625.200n -4.6000m 8725.000n -4.6000m 8725.200n -4.4750m 8825.000n -4.4750m
++ 8825.200n -4.3500m 8925.000n -4.3500m 8925.200n -4.2250m 9025.000n -4.2250m 9025.200n -4.1000m 9125.000n -4.1000m
++ 9125.200n -3.9750m 9225.000n -3.9750m 9225.200n -3.8500m 9325.000n -3.8500m 9325.200n -3.7250m)
+vgate_b gbc gb pwl(0.000n 0.0000m 2775.000n 0.0000m 2775.200n -2.0250m 2875.000n -2.0250m 2875.200n -2.1500m 2975.000n -2.1500m
++ 2975.200n -2.2750m 3075.000n -2.2750m 3075.200n -2.4000m 3175.000n -2.4000m 3175.200n -2.5250m 3275.000n -2.5250m
++ 3275.200n -2.6500m 3375.000n -2.6500m 3375.200n -2.7750m 3475.000n -2.7750m 3475.200n -2.9000m 3575.000n -2.9000m
++ 3575.200n -3.0250m 3675.000n -3.0250m 3675.200n -3.1500m 3775.000n -3.1500m 3775.200n -3.2750m 3875.000n -3.2750m
++ 3875.200n -3.4000m 3975.000n -3.4000m 3975.200n -3.5250m 4075.000n -3.5250m 4075.200n -3.6500m 4175.000n -3.6500m
++ 4175.200n -3.7750m 4275.000n -3.7750m 4275.200n -3.9000m 4375.000n -3.9000m 4375.200n -4.0250m 4475.000n -4.0250m
++ 4475.200n -4.1500m 4575.000n -4.1500m 4575.200n -4.2750m 7525.000n -4.2750m 7525.200n 5.9750m 7625.000n 5.9750m
++ 7625.200n 5.8500m 7725.000n 5.8500m 7725.200n 5.7250m 7825.000n 5.7250m 7825.200n 5.6000m 7925.000n 5.6000m
++ 7925.200n 5.4750m 8025.000n 5.4750m 8025.200n 5.3500m 8125.000n 5.3500m 8125.200n 5.2250m 8225.000n 5.2250m
++ 8225.200n 5.1000m 8325.000n 5.1000m 8325.200n 4.9750m 8425.000n 4.9750m 8425.200n 4.8500m 8525.000n 4.8500m
++ 8525.200n 4.7250m 8625.000n 4.7250m 8625.200n 4.6000m 8725.000n 4.6000m 8725.200n 4.4750m 8825.000n 4.4750m
++ 8825.200n 4.3500m 8925.000n 4.3500m 8925.200n 4.2250m 9025.000n 4.2250m 9025.200n 4.1000m 9125.000n 4.1000m
++ 9125.200n 3.9750m 9225.000n 3.9750m 9225.200n 3.8500m 9325.000n 3.8500m 9325.200n 3.7250m)
+vref_a gra gr pwl(0.000n 3.1500m 4775.000n 3.1500m 4775.200n -4.8500m)
+vref_b grb gr pwl(0.000n -3.1500m 4775.000n -3.1500m 4775.200n 4.8500m)
 
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(cal_done) v(dvalid) v(dout) v(lclk) v(sa) v(xdut.bla) v(xdut.blb) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
-tran 0.5n 10875.0n
+tran 0.5n 9675.0n
 wrdata waves.txt v(clk) v(rst_n) v(cal_done) v(dvalid) v(dout) v(lclk) v(sa) v(xdut.bla) v(xdut.blb) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 .endc
 .end

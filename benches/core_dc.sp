@@ -64,7 +64,9 @@ foreach code 0 16 31
   let bl_a = {$run}.level_a
   let bl_b = {$run}.level_b
   let gain = {$sweep}.gain
+  let flip_mv = abs({$sweep}.flip) * 1000
   echo "gain_code{$code} = $&gain"
+  echo "offset_code{$code}_abs_mv = $&flip_mv"
   echo "bl_code{$code}_a_v = $&bl_a"
   echo "bl_code{$code}_b_v = $&bl_b"
   let gain_min = min(gain_min, gain)

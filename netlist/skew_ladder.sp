@@ -1,9 +1,10 @@
 .subckt skew_ladder IL VCASC TP VC TN VSS
 
 * STEP
-* The skew s = 2 vstep keeps 70 % of cells when it is 0.385 sigma X. The cell pair's sigma X
-* at tt is 78.9 mV over 256 cells (make sigma), so vstep = 15 mV. Rs = vstep / 10 uA. The 1p41 resistor measures 277 Ohm plus 230.2 Ohm per um of
-* length at tt, so lstep gives Rs = 1.5 kOhm exactly for vstep = 15 mV.
+* The skew s = 2 vstep = 30 mV keeps 72 % of 256 cells at tt (make sigma, sigma X 87.8 mV with
+* the lvt cascodes), above the 65 % that the selection needs. Rs = vstep / 10 uA. The 1p41
+* resistor measures 277 Ohm plus 230.2 Ohm per um of length at tt, so lstep gives Rs = 1.5 kOhm
+* exactly for vstep = 15 mV.
 .param vstep = 15m
 .param lstep = {(vstep/10u - 277)/230.2}
 

@@ -79,7 +79,7 @@ def enrol_schedule():
 
 
 RAMP_CELL = 5
-RAMP_HALF_MV = 3.0
+RAMP_HALF_MV = 2.25
 RAMP_STEP_MV = 0.25
 
 
@@ -276,28 +276,40 @@ def read_figures(directory):
         in_reads |= (time > edge(r["edge"])) & (time < edge(r["edge"]) + DECISION)
     return {"sign_errors": errors, "t_read_ns": max(times) * 1e9,
             "bl_common_min_v": float(np.min(bl_mean[in_reads])),
-            "bl_decision_min_mv": margin * 1e3}
+            "bl_decision_min_mv": margin * 1e3,
+            "bl_common_decision_min_v": decision_common(time, wave, judged, vdd)}
+
+
+def decision_times(time, wave, reads, vdd):
+    """Instant of each read's decision, where LCLK falls through half the supply in the read."""
+    falls = pm.crossings(time, wave["lclk"], vdd / 2, rising=False)
+    times = []
+    for r in reads:
+        start = edge(r["edge"])
+        decision = falls[(falls > start) & (falls < start + READ_CYCLES * PERIOD)]
+        if decision.size != 1:
+            raise pm.MeasureError(f"{decision.size} latch decisions in the read at edge {r['edge']}")
+        times.append(decision[0])
+    if not times:
+        raise pm.MeasureError("no read to take the decision of")
+    return np.array(times)
 
 
 def decision_margin(time, wave, reads, vdd):
     """Smallest bit-line difference at the latch's decision over the reads, signed so that a
     difference the right way for the read's expected bit is positive.
 
-    The latch decides where LCLK falls through half the supply in the read's cycle. DOUT is 1
-    when side A conducts more, which pulls BLA below BLB.
+    DOUT is 1 when side A conducts more, which pulls BLA below BLB.
     """
-    falls = pm.crossings(time, wave["lclk"], vdd / 2, rising=False)
-    margins = []
-    for r in reads:
-        start = edge(r["edge"])
-        decision = falls[(falls > start) & (falls < start + READ_CYCLES * PERIOD)]
-        if decision.size != 1:
-            raise pm.MeasureError(f"{decision.size} latch decisions in the read at edge {r['edge']}")
-        difference = pm.sample(time, wave["blb"] - wave["bla"], decision[0])[0]
-        margins.append(difference if r["read"].expected else -difference)
-    if not margins:
-        raise pm.MeasureError("no read to take the decision margin of")
-    return float(min(margins))
+    differences = pm.sample(time, wave["blb"] - wave["bla"], decision_times(time, wave, reads, vdd))
+    signs = np.array([1.0 if r["read"].expected else -1.0 for r in reads])
+    return float(np.min(signs * differences))
+
+
+def decision_common(time, wave, reads, vdd):
+    """Lowest bit-line common mode at the latch's decision over the reads."""
+    common = 0.5 * (wave["bla"] + wave["blb"])
+    return float(np.min(pm.sample(time, common, decision_times(time, wave, reads, vdd))))
 
 
 def ramp_residual(inputs, bits, injected_mv):

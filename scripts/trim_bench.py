@@ -14,10 +14,11 @@ CELLS = ("bias", "skew_ladder", "gate_ota", "puf_refpair", "sa_preamp", "trim_da
 
 CODES = 32
 START_CODE = 16
+EXCHANGED_CODES = (0, START_CODE, CODES - 1)
 BRACKET_MV = 40.0
 STEPS = 10
 FALL_NS = 1.0
-SAMPLE_NS = 10.0
+SAMPLE_NS = 5.0
 STEP_NS = 0.2
 
 CONNECTIONS = ("straight", "exchanged", "cal", "dc_straight", "dc_exchanged")
@@ -151,9 +152,10 @@ def deck(header, netlist, vdd):
         f"let vlow = {0.3 * vdd:g}",
         "let undecided = 0",
     ]
-    for connection in ("straight", "exchanged"):
-        for code in range(CODES):
-            lines += bisection(connection, code, vdd)
+    for code in range(CODES):
+        lines += bisection("straight", code, vdd)
+    for code in EXCHANGED_CODES:
+        lines += bisection("exchanged", code, vdd)
     lines += bisection("cal", START_CODE, vdd)
     for connection in ("straight", "exchanged"):
         lines += static_flip(connection, vdd)
@@ -192,7 +194,7 @@ def parse_flips(log_text):
         else:
             raise pm.MeasureError(f"garbled line: {line!r}")
 
-    every = np.concatenate([flips["straight"], flips["exchanged"],
+    every = np.concatenate([flips["straight"], flips["exchanged"][list(EXCHANGED_CODES)],
                             [flips["cal"], flips["dc_straight"], flips["dc_exchanged"]]])
     if np.any(np.isnan(every)):
         raise pm.MeasureError(f"{int(np.isnan(every).sum())} flip points missing")
@@ -211,11 +213,14 @@ def trim_figures(flips):
     With a the offset that the amplifier and DAC leave for a matched cell (positive favours
     side A) and x the reference pair's own, the straight flip point is -(x + a) and the
     exchanged one is a - x. The search reads the pair straight at zero input, so it nulls
-    x + a and leaves a = -x to the cells.
+    x + a and leaves a = -x to the cells. x does not depend on the code (within 0.04 mV over
+    every code in 12 mismatch samples at slow_cold), so the drains are exchanged at three
+    codes only and their spread is reported.
     """
     straight, exchanged = flips["straight"], flips["exchanged"]
-    offset = (exchanged - straight) / 2
-    reference_pair = -(straight + exchanged) / 2
+    reference_pairs = np.array([-(straight[code] + exchanged[code]) / 2 for code in EXCHANGED_CODES])
+    reference_pair = float(np.mean(reference_pairs))
+    offset = -straight - reference_pair
 
     # The search reads the pair straight at zero input with CAL high, and CAL only adds a
     # fixed current on side B, so its shift at the start code holds for every code.
@@ -241,7 +246,8 @@ def trim_figures(flips):
         "step_max_mv": steps.max(),
         "range_low_mv": offset[0],
         "range_high_mv": offset[-1],
-        "reference_pair_mv": float(np.mean(reference_pair)),
+        "reference_pair_mv": reference_pair,
+        "reference_pair_spread_mv": float(np.ptp(reference_pairs)),
         "cal_shift_mv": cal_shift,
         "offset_preamp_mv": preamp,
         "offset_latch_mv": offset[START_CODE] - preamp,
@@ -249,8 +255,8 @@ def trim_figures(flips):
     }
 
 
-def write_table(path, flips):
-    offset = (flips["exchanged"] - flips["straight"]) / 2
+def write_table(path, flips, reference_pair):
+    offset = -flips["straight"] - reference_pair
     rows = ["code,straight_mv,exchanged_mv,offset_mv"]
     rows += [f"{code},{flips['straight'][code]:.5f},{flips['exchanged'][code]:.5f},{offset[code]:.5f}"
              for code in range(CODES)]
@@ -282,7 +288,7 @@ def main():
         figures = trim_figures(flips)
     except pm.MeasureError as error:
         raise SystemExit(f"trim: {error}, see {directory / 'trim.log'}")
-    write_table(directory / "trim.csv", flips)
+    write_table(directory / "trim.csv", flips, figures["reference_pair_mv"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -118,3 +118,10 @@ def test_decision_margin_without_decision_fails():
     time, wave = decision_waves([20.0])
     with pytest.raises(pm.MeasureError):
         cb.decision_margin(time, wave, [], 1.8)
+
+
+def test_decision_common_known_answer():
+    time, wave = decision_waves([20.0, -18.0])
+    wave["bla"] = wave["bla"] - 0.1 * (time > cb.FIRST_EDGE + cb.READ_CYCLES * cb.PERIOD)
+    # the second read's bit lines sit 50 mV lower in common mode at its decision
+    assert cb.decision_common(time, wave, judged_reads([1, 0]), 1.8) == pytest.approx(0.95, abs=1e-6)

@@ -120,7 +120,7 @@ def test_replay_needs_every_code():
 def trim_log(straight, exchanged, cal, undecided=0, static=(0.9, 1.1)):
     lines = ["Circuit: bakpuf trim", "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000"]
     lines += [f"flip straight {code} {value * 1e-3:.6g}" for code, value in enumerate(straight)]
-    lines += [f"flip exchanged {code} {value * 1e-3:.6g}" for code, value in enumerate(exchanged)]
+    lines += [f"flip exchanged {code} {exchanged[code] * 1e-3:.6g}" for code in tb.EXCHANGED_CODES]
     lines += [f"flip cal {tb.START_CODE} {cal * 1e-3:.6g}", f"undecided {undecided}"]
     lines += [f"flip dc_straight {tb.START_CODE} {static[0] * 1e-3:.6g}",
               f"flip dc_exchanged {tb.START_CODE} {static[1] * 1e-3:.6g}"]
@@ -142,7 +142,8 @@ def test_parse_flips_known_answer():
     straight, exchanged, cal = trim_case()
     flips = tb.parse_flips(trim_log(straight, exchanged, cal))
     assert flips["straight"] == pytest.approx(straight, abs=1e-4)
-    assert flips["exchanged"] == pytest.approx(exchanged, abs=1e-4)
+    for code in tb.EXCHANGED_CODES:
+        assert flips["exchanged"][code] == pytest.approx(exchanged[code], abs=1e-4)
     assert flips["cal"] == pytest.approx(cal, abs=1e-4)
     assert flips["dc_straight"] == pytest.approx(0.9, abs=1e-4)
     assert flips["dc_exchanged"] == pytest.approx(1.1, abs=1e-4)
@@ -160,7 +161,7 @@ def test_parse_flips_refuses_missing_or_doubtful_flips():
     straight, exchanged, cal = trim_case()
     text = trim_log(straight, exchanged, cal)
     with pytest.raises(pm.MeasureError):
-        tb.parse_flips(text.replace("flip exchanged 7 ", "flap exchanged 7 "))
+        tb.parse_flips(text.replace(f"flip exchanged {tb.START_CODE} ", f"flap exchanged {tb.START_CODE} "))
     with pytest.raises(pm.MeasureError):
         tb.parse_flips(text.replace(f"flip cal {tb.START_CODE}", "flip cal 3"))
     with pytest.raises(pm.MeasureError):
@@ -187,6 +188,7 @@ def test_trim_figures_known_answer():
     assert figures["search_residual_abs_mv"] == pytest.approx(0.8)
     assert figures["lsb_mv"] == pytest.approx(1.0)
     assert figures["reference_pair_mv"] == pytest.approx(-0.9)
+    assert figures["reference_pair_spread_mv"] == pytest.approx(0.0, abs=1e-9)
     assert figures["cal_shift_mv"] == pytest.approx(0.5)
     # offset 0.8 mV at code 16, of which the DC crossing gives 0.4 mV to the preamplifier
     assert figures["offset_preamp_mv"] == pytest.approx(0.4)
@@ -214,3 +216,14 @@ def test_includes_fail_for_a_block_only_inside_a_drawn_cell(tmp_path):
     netlist.write_text("".join(f".subckt {cell} A B\n.ends\n" for cell in tb.CELLS if cell != "sa_latch"))
     with pytest.raises(pm.MeasureError):
         tb.includes(tmp_path / "header.spice", netlist)
+
+
+def test_trim_figures_reference_pair_from_three_codes():
+    straight, exchanged, cal = trim_case()
+    # a pair offset that drifts by 0.2 mV from code 0 to code 31
+    drift = np.linspace(0.0, 0.2, 32)
+    flips = {"straight": straight - drift, "exchanged": exchanged - drift, "cal": cal,
+             "dc_straight": 0.0, "dc_exchanged": 0.0}
+    figures = tb.trim_figures(flips)
+    assert figures["reference_pair_spread_mv"] == pytest.approx(0.2)
+    assert figures["reference_pair_mv"] == pytest.approx(-0.9 + 0.1, abs=0.01)

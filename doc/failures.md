@@ -171,3 +171,15 @@ Each failure met while building the column, with its cause and the fix that was 
   needs gmin stepping at about half of its operating points at slow_cold, so notes became common.
 - Fix: the bench keeps ngspice's two streams in separate files, parses the flip lines from
   stdout only and scans both for errors.
+
+## A larger diode did not reduce the untrimmed offset
+
+- Symptom: over 20 mismatch samples at slow_cold the untrimmed offset had a sigma of
+  1.95 mV, of which the trim bench gave the preamplifier's DC share a sigma of 2.15 mV and
+  the latch's 1.16 mV, so the trim range of 8.9 mV on its nearer side was only 4.56 sigma.
+- Cause: not found. Diodes of four times the area at the same W/L (two 1.3/3 fingers a
+  side, with an n-tap row added for LU.3) left the preamplifier's share of the first four
+  samples within 0.5 mV of what it was, so the diodes are not its main source. The bleeds'
+  0.6 um fingers are the next suspect, and the DAC's two half groups at code 16 the third.
+- Fix: none taken. The diodes stay 1.2/1.5, and the trim rows hold the range at 4.5 times
+  the measured spread.
