@@ -17,9 +17,8 @@ slow_cold and at three crossings, by hand and outside CI.
 ## Running them
 
 `make crossings` runs every bench below through `signoff sim` on `benches/crossings.toml`.
-That configuration includes `signoff/bakpuf.limits.toml`, so the rows and limits are the
-locked ones, and adds the three crossings with the cells, benches and project rows of
-`signoff/bakpuf.toml` under the same figure names. It is kept out of `signoff/` because CI
+That configuration includes `signoff/bakpuf.toml`, so the cells, benches, rows and limits are
+the sign-off's own, and adds the three crossings. It is kept out of `signoff/` because CI
 runs every configuration there. The target uses three cores, every deck runs one ngspice
 thread, and the mismatch seeds are signoff's fixed ones.
 
