@@ -123,8 +123,9 @@ project's benches under other stimulus. Six cases were shown beyond the rows.
      - margin on offset_after_cal
      - The search and the reads decide at one instant, 75 ns after the bit lines are
        released, with settled bit lines. The rest is the reference pair's gain against a
-       cell's, which differs with temperature because the pair is long and the cell short
-       (see the project row's pending entry).
+       cell's, which differs with temperature because the pair is long and the cell short.
+       The residual is 0.375 mV at tt and fast_hot and 1.125 mV at slow_cold, which stays
+       listed against the project's 1 mV.
      - cal bench at every corner (row offset_after_cal and the project row cal_residual)
    * - D3
      - ``benches/core_dc.sp`` placed puf_column without its include and modelled the DAC
@@ -137,9 +138,11 @@ project's benches under other stimulus. Six cases were shown beyond the rows.
      - The trim range reached 11.9 mV on its near side against untrimmed offsets up to
        8.2 mV over 20 samples, about three sigma.
      - yield on offset_trimmed_mc
-     - The untrimmed offset fell with the settled preamplifier gain, which divides the
-       latch's share, and the trim bench reports the range against the samples' sigma.
-     - trim bench (figure range_sigma)
+     - The settled preamplifier gain divides the latch's share, and the trim bench reports
+       the preamplifier's and the latch's shares (sigma 2.15 mV and 1.16 mV over 20 samples).
+       The nearer end of the range is 8.87 mV against a sigma of 1.95 mV, 4.56 sigma. Larger
+       diodes did not reduce the preamplifier's share, whose source is not found yet.
+     - trim bench (rows trim_range and trim_offset_spread)
    * - D5
      - Both clock gates of the controller are hand-written latches, and one transistor-level
        run at reltol = 1e-3 never reached CAL_DONE.
@@ -199,6 +202,8 @@ Review of the plan for the drawn core
    * - E5
      - CI would pass 30 minutes with the drawn core, its fault and the longer cal bench.
      - CI over its aim
-     - A 0.5 ns print step (the figures moved by 0.003 mV), shorter calibration ramps, and
-       both configurations run side by side.
+     - A 0.5 ns print step (the figures moved by 0.003 mV), shorter calibration ramps, a trim
+       bench that exchanges the drains at three codes only, the DAC fault aimed at a DC row,
+       and both configurations run side by side. The whole .ci/run took 29.5 minutes on a
+       clean clone.
      - CI wall time on a clean clone
