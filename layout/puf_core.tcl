@@ -255,6 +255,19 @@ proc dummy {x y type w l gate_side supply strip_channel} {
     rect m1 [expr {$x - $reach}] $edge [expr {$x + $reach}] [expr {$pad_y + ($pad_y > $edge ? 0.115 : -0.115)}]
 }
 
+# One row of a unit grid with a dummy at each end; every unit's gate is on one net
+proc grid_row {row end pitch on_axis y type w l supply gate gate_channel strip_channel} {
+    foreach slot [concat $row [list [list [expr {-$end}] dummy] [list $end dummy]]] {
+        lassign $slot column net
+        set x [slot_x $column $pitch $on_axis]
+        if {$net eq "dummy"} {
+            dummy $x $y $type $w $l up $supply $strip_channel
+        } else {
+            unit $x $y $type $w $l 1 up $gate [inward $x $net $supply] $gate_channel $strip_channel
+        }
+    }
+}
+
 # A diode: the gate pad is tied to the contact at drain_x.
 proc diode_tie {x y drain_x pad_y pad_half} {
     set inner [expr {$drain_x < $x ? $x - $pad_half + 0.05 : $x + $pad_half - 0.05}]
@@ -547,15 +560,7 @@ proc tail {top} {
     set r 0
     foreach row $rows {
         set y [expr {$g - $lp - $tail_w / 2.0 - 0.275}]
-        foreach slot [concat $row [list [list [expr {-$end}] dummy] [list $end dummy]]] {
-            lassign $slot column net
-            set x [slot_x $column $pitch $on_axis]
-            if {$net eq "dummy"} {
-                dummy $x $y nfet_01v8 $tail_w $tail_l up VSS ts$r
-            } else {
-                unit $x $y nfet_01v8 $tail_w $tail_l 1 up NBIAS [inward $x $net VSS] tg$r ts$r
-            }
-        }
+        grid_row $row $end $pitch $on_axis $y nfet_01v8 $tail_w $tail_l VSS NBIAS tg$r ts$r
         channel tg$r [list NBIAS $g] [list NBIAS $nbias_x via2]
         set cs [expr {$y - $tail_w / 2.0 - 0.5}]
         lappend levels [list $g $cs [expr {$cs - $lp}] [expr {$cs - 2 * $lp}]]
@@ -620,15 +625,7 @@ proc bleeds {top} {
     set r 0
     foreach row $rows {
         set y [expr {$g - $lp - $bleed_w / 2.0 - 0.32}]
-        foreach slot [concat $row [list [list [expr {-$end}] dummy] [list $end dummy]]] {
-            lassign $slot column net
-            set x [slot_x $column $pitch $on_axis]
-            if {$net eq "dummy"} {
-                dummy $x $y pfet_01v8 $bleed_w $bleed_l up VDD bs$r
-            } else {
-                unit $x $y pfet_01v8 $bleed_w $bleed_l 1 up BP [inward $x $net VDD] bg$r bs$r
-            }
-        }
+        grid_row $row $end $pitch $on_axis $y pfet_01v8 $bleed_w $bleed_l VDD BP bg$r bs$r
         channel bg$r [list BP $g] [list BP 0 via2]
         set bleed_ends $g
         set vdd [expr {$y - $bleed_w / 2.0 - 0.5}]
