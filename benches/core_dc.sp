@@ -26,7 +26,7 @@ vcode4 code4 0 0
 * COLUMN WITH A BENCH OFFSET ON GA
 xdut vdd 0 ibias en norm skp skn wlin0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wlin16 code0 code1 code2
 + code3 code4 cal lclk dout ga gb gr gac gbc gra grb bakpuf_harness
-vgate_a gac ga dc 0
+vgate_a gac ga dc 0 ac 1
 vgate_b gbc gb dc 0
 vref_a gra gr dc 0
 vref_b grb gr dc 0
@@ -41,6 +41,8 @@ let gain_min = 1e9
 let bl_min_v = 1e9
 let bl_max_v = 0
 let bl_common_min_v = 1e9
+let bl_common_flip_min_v = 1e9
+let found = 1
 
 * CODES 0, 16 AND 31
 foreach code 0 16 31
@@ -50,21 +52,45 @@ foreach code 0 16 31
     alter vcode$&bit dc = $&level
     let bit = bit + 1
   end
+  alter vgate_a dc = 0
   op
   let level_a = v(xdut.bla)
   let level_b = v(xdut.blb)
   set run = $curplot
-  dc vgate_a -40m 40m 1m
-  let difference = v(xdut.blb) - v(xdut.bla)
-  let slope = deriv(difference)
-  meas dc flip when difference=0
-  meas dc gain find slope at=flip
-  set sweep = $curplot
   setplot const
   let bl_a = {$run}.level_a
   let bl_b = {$run}.level_b
-  let gain = {$sweep}.gain
-  let flip_mv = abs({$sweep}.flip) * 1000
+
+  * FLIP POINT
+  * Newton steps on operating points, each slope from a 1 Hz ac run, in place of a DC sweep.
+  * A step is held to 20 mV, because a mismatched cell can start the search far out on the
+  * flat part of its curve.
+  let flip = 0
+  let change = 1
+  let step = 0
+  while (step < 40) & (abs(change) > 1u)
+    alter vgate_a dc = $&flip
+    op
+    let difference = v(xdut.blb) - v(xdut.bla)
+    let common = (v(xdut.bla) + v(xdut.blb)) / 2
+    set point = $curplot
+    ac lin 1 1 1
+    let slope = real(v(xdut.blb) - v(xdut.bla))
+    set small = $curplot
+    setplot const
+    let gain = {$small}.slope
+    let bl_flip = {$point}.common
+    let change = -{$point}.difference / max(gain, 0.01)
+    let change = max(min(change, 20m), -20m)
+    let flip = flip + change
+    let step = step + 1
+  end
+  if abs(change) > 1u
+    echo "core_dc: no flip point at code $code"
+    let found = 0
+  end
+
+  let flip_mv = abs(flip) * 1000
   echo "gain_code{$code} = $&gain"
   echo "offset_code{$code}_abs_mv = $&flip_mv"
   echo "bl_code{$code}_a_v = $&bl_a"
@@ -73,10 +99,15 @@ foreach code 0 16 31
   let bl_min_v = min(bl_min_v, min(bl_a, bl_b))
   let bl_max_v = max(bl_max_v, max(bl_a, bl_b))
   let bl_common_min_v = min(bl_common_min_v, (bl_a + bl_b) / 2)
+  let bl_common_flip_min_v = min(bl_common_flip_min_v, bl_flip)
 end
 
 * FIGURES
-echo "gain_min = $&gain_min"
+* A code without a flip point prints no gain, so the rows that use it fail.
+if found
+  echo "gain_min = $&gain_min"
+  echo "bl_common_flip_min_v = $&bl_common_flip_min_v"
+end
 echo "bl_min_v = $&bl_min_v"
 echo "bl_max_v = $&bl_max_v"
 echo "bl_common_min_v = $&bl_common_min_v"
