@@ -17,18 +17,18 @@ set casc_fingers 2
 
 # Tail sink and bleed replica
 set tail_units 10
-set replica_units 4
+set replica_units 8
 set tail_w 1.0
 set tail_l 2.0
 set tail_rows 3
 
 # Bleeds, replica and diode loads
 set bleed_fingers 19
-set replica_fingers 16
+set replica_fingers 32
 set bleed_w 0.6
-set bleed_l 2.0
+set bleed_l 4.0
 set bleed_rows 6
-set diode_w 1.2
+set diode_w 1.6
 set diode_l 1.5
 set diode_fingers 2
 
