@@ -217,3 +217,28 @@ Review of the plan for the drawn core
        and both configurations run side by side. The whole .ci/run took 29.5 minutes on a
        clean clone.
      - CI wall time on a clean clone
+
+Review of the drawn core, model and controller as landed
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 14 28 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - Each diode load carries half the tail minus a bleed set to 95 % of it, so the
+       mismatch of tail, replica and bleeds lands on the diode's 0.8 uA. Over 20 samples of
+       core_dc at slow_cold on the extracted core the bit-line common mode at the flip point
+       was 0.836 V with a sigma of 29 mV, about 0.75 V at 3 sigma, and no bench ran the
+       front end with mismatch.
+     - margin of read_sign on silicon
+     - Eight replica units into 32 bleed fingers, every bleed and replica finger 0.6/4, and
+       diode loads of two 0.8/1.5 fingers a side. The same run gives 0.870 V with a sigma of
+       20 mV (lowest sample 0.840 V) and a gain of 5.73 or more.
+     - core_dc with 20 mismatch samples at slow_cold (preamp_gain_mismatch and
+       bitline_level_mismatch, each sample)

@@ -233,3 +233,26 @@ Each failure met while building the column, with its cause and the fix that was 
 - Fix: the supply bench runs the controller at reltol 1e-3 through calibration, idle and reads
   for its currents and the CAL_DONE check, and the calibration at 1e-4 moved to the margin bench
   (`make ctrl-margin`), which is run by hand and recorded.
+
+## Bit lines under 0.8 V at 3 sigma of mismatch
+
+- Symptom: over 20 mismatch samples of core_dc at slow_cold on the extracted core, the
+  bit-line common mode at the selected cell's flip point was 0.836 V on average with a sigma
+  of 29 mV and a lowest sample of 0.806 V, so about 0.75 V at 3 sigma against the project's
+  0.8 V. The gain spread from 6.3 to 12.7 with it. The corner runs, which have no mismatch,
+  gave 0.838 V and showed nothing.
+- Cause: each diode load carries half the tail and half the DAC minus a bleed set to 95 % of
+  half the tail, so its 0.8 uA is the difference of two nearly equal mirrored currents. A
+  probe of the schematic at slow_cold with the reference pair selected gave the diodes
+  0.77 uA with a sigma of 0.115 uA: about 0.085 uA from the tail's own units and 0.11 uA on
+  each bleed from the replica's four units and its 16 fingers of 0.6/2. A lower bleed share
+  does not help, because the gain is roughly the branch current over the diode current and
+  falls below 5 near 1 uA.
+- Fix: the replica has eight tail units and 32 bleed fingers, and every bleed and replica
+  finger is 0.6/4, which halves the bleeds' spread (0.065 uA in the same probe). The diode
+  loads are two 0.8/1.5 fingers a side instead of two 0.6/1.5, which lifts the bit lines by
+  25 mV and spends a tenth of the gain. The same 20-sample run then gives 0.870 V on average,
+  a sigma of 20 mV and a lowest sample of 0.840 V, with the gain from 5.73 to 12.0. Two rows
+  hold the level and the gain in each of the 20 samples, and core_dc became a bench of
+  operating points so that a sample takes seconds. The tail's own units remain the largest
+  term.
