@@ -256,3 +256,8 @@ Each failure met while building the column, with its cause and the fix that was 
   hold the level and the gain in each of the 20 samples, and core_dc became a bench of
   operating points so that a sample takes seconds. The tail's own units remain the largest
   term.
+- The lower gain costs read margin. `signoff sim signoff/bakpuf.toml read --corner
+  slow_cold,fast_hot` on the extracted core at 1a5416c gives 0 sign errors, a read time of
+  79.3 ns, a bit-line level of 0.856 V at the decision, and a decision margin of 15.7 mV at
+  slow_cold, 15.6 mV at fast_hot and 15.1 mV at ff, 1.62 V, 125 C, against 15 mV (17.4 and
+  17.8 mV before). The replica adds 4 uA to the supply current.
