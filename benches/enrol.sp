@@ -65,7 +65,7 @@ save v(clk) v(cal_done) v(lclk) v(enrol_done) v(key_valid) v(mask0) v(mask1) v(m
 + v(mask7) v(mask8) v(mask9) v(mask10) v(mask11) v(mask12) v(mask13) v(mask14) v(mask15) v(key0) v(key1) v(key2)
 + v(key3) v(key4) v(key5) v(key6) v(key7) v(key8) v(key9) v(key10) v(key11) v(key12) v(key13) v(key14)
 + v(key15)
-tran 0.5n 8725.0n
+tran 0.5n 8725.0n 0 2n
 wrdata waves.txt v(clk) v(cal_done) v(lclk) v(enrol_done) v(key_valid) v(mask0) v(mask1) v(mask2) v(mask3) v(mask4) v(mask5) v(mask6)
 + v(mask7) v(mask8) v(mask9) v(mask10) v(mask11) v(mask12) v(mask13) v(mask14) v(mask15) v(key0) v(key1) v(key2)
 + v(key3) v(key4) v(key5) v(key6) v(key7) v(key8) v(key9) v(key10) v(key11) v(key12) v(key13) v(key14)

@@ -93,7 +93,7 @@ set num_threads=1
 save v(clk) v(rst_n) v(cal_done) v(dvalid) v(dout) v(lclk) v(sa) v(xdut.bla) v(xdut.blb) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2)
 + v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14)
 + v(xdut.wl15)
-tran 0.5n 7025.0n
+tran 0.5n 7025.0n 0 2n
 wrdata waves.txt v(clk) v(rst_n) v(cal_done) v(dvalid) v(dout) v(lclk) v(sa) v(xdut.bla) v(xdut.blb) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2)
 + v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14)
 + v(xdut.wl15)

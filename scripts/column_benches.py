@@ -21,7 +21,10 @@ READ_CYCLES = 2                # a read holds its word line two cycles
 DECISION = 1.5 * PERIOD        # from a read's edge to the latch's decision
 FIRST_EDGE = 25e-9             # first rising CLK edge
 EDGE = 0.2e-9                  # bench edges
-PRINT_STEP = 0.5e-9            # also the largest time step; edges and decisions set their own
+PRINT_STEP = 0.5e-9
+# Between edges the bit lines settle slowly, and a 2 ns cap on the step left every read and cal
+# figure within 0.003 mV of the 0.5 ns cap at tt while taking a third fewer points.
+LARGEST_STEP = 2e-9
 RESET_CYCLES = 3
 CAL_CYCLES = 52                # reset release to the first read, three cycles after CAL_DONE
 ENROL_CYCLES = 66              # ENROL's edge to ENROL_DONE: 32 reads of two cycles, start and end
@@ -245,7 +248,7 @@ def deck(bench):
         ".control",
         "set num_threads=1",
         wrapped_line("save", waves),
-        f"tran {PRINT_STEP * 1e9:g}n {stop * 1e9:.1f}n",
+        f"tran {PRINT_STEP * 1e9:g}n {stop * 1e9:.1f}n 0 {LARGEST_STEP * 1e9:g}n",
         wrapped_line("wrdata waves.txt", waves),
         ".endc",
         ".end",
