@@ -15,7 +15,11 @@ XMA2 NA GRA CS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=8.33 ad=1.74 as=1.74 pd=12.58
 * Wide lvt cascodes need the least of VCASC, which leaves the pair 0.3 V or more across it
 * at slow_cold. With minimum nfet_01v8 cascodes it had 0.15 V, out of saturation, and their
 * own mismatch reached the pair's current as a reference offset of several mV.
-XMCA BLA WLR NA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCB BLB WLR NB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Each cascode is two 2/0.5 fingers on one shared drain, written as drawn because the
+* model bins by width.
+XMCA1 BLA WLR NA VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58   ; drain shared on the bit line
+XMCA2 BLA WLR NA VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMCB1 BLB WLR NB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMCB2 BLB WLR NB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
 
 .ends puf_refpair

@@ -6,12 +6,21 @@ XMCKN CLKB LCLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 
 * STRONGARM CORE
 XMTAIL TAIL CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIA PA INA TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; lvt keeps drive with the bit lines at 0.8 V, area for 10 mV offset
-XMIB PB INB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNA OUTA OUTB PA VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; longer than minimum for matching
-XMNB OUTB OUTA PB VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMPA OUTA OUTB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; lvt regenerates with the supply at 1.62 V
-XMPB OUTB OUTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Every pair is written as its drawn fingers (a cross-quad for the inputs, two units a side
+* for the cross-coupled devices), because the kit bins its models by width: two 2/0.5 lvt
+* fingers do not carry the current of one 4/0.5.
+XMIA1 PA INA TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; lvt keeps drive with the bit lines at 0.8 V, area for 10 mV offset
+XMIA2 PA INA TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIB1 PB INB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIB2 PB INB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNA1 OUTA OUTB PA VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; longer than minimum for matching
+XMNA2 OUTA OUTB PA VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMNB1 OUTB OUTA PB VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMNB2 OUTB OUTA PB VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMPA1 OUTA OUTB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; lvt regenerates with the supply at 1.62 V
+XMPA2 OUTA OUTB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMPB1 OUTB OUTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMPB2 OUTB OUTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * RESET
 XMRA OUTA CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
