@@ -25,7 +25,8 @@ ven en 0 {vdd}
 * BLOCKS
 * The instances follow bakpuf_analog, except that the follower tie of the OTA is
 * opened at INN for the probe below.
-xbias ibias en nbias pbias il vdd 0 bias
+xbias ibias en nbias pbias feed vdd 0 bias
+vladder feed il 0                            $ ammeter for the ladder current
 xladder il vcasc tp vc tn 0 skew_ladder
 xota vc ninn gl nbias vdd 0 gate_ota
 xmux gl tp tn norm skp skn wlin16 ga gb gr vdd 0 skew_mux
@@ -63,6 +64,9 @@ alterparam iinj = 0
 reset
 op
 echo "NORM operating point (V): VC $&v(vc) GL $&v(gl) GA $&v(ga) GB $&v(gb) GR $&v(gr) BLA $&v(bla)"
+let ladder_ua = i(vladder)*1e6
+let feed_vsd_v = v(vdd) - v(feed)
+print ladder_ua feed_vsd_v
 ac dec 40 10 10g
 set voltage_run = $curplot
 alterparam vinj = 0

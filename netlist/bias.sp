@@ -23,13 +23,15 @@ XMN9 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 XMFA PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 2.5 uA from two units and a half unit
 XMFB PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFC PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; half unit by length, because a stacked pair of units loses about 12 % to body effect
-XMP0 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; 2 um per uA
+XMP0 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; 8 um per uA, sized with the feed
 
 * LADDER FEED
-XMP1 IL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; four copies of the reference, 10 uA
-XMP2 IL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP3 IL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP4 IL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The string leaves the feed about 0.13 V at slow_cold (VCASC near 1.49 V). Wide units keep
+* Vdsat near 0.08 V there. At 5/2 the feed had 0.15 V against a Vdsat of 0.14 V and gave 9.3 uA.
+XMP1 IL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; four copies of the reference, 10 uA
+XMP2 IL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP3 IL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP4 IL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * POWER-DOWN CLAMPS
 XMNOFF NBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -9,8 +9,8 @@
 .param lstep = {(vstep/10u - 277)/230.2}
 
 * STRING
-* VCASC is set 0.19 V above VC. At slow_cold it reaches 1.47 V, which leaves the 10 uA feed
-* about 0.15 V from VDD = 1.62 V. Rb sets CS about 0.27 V above ground there, so the tail stays
+* VCASC is set 0.19 V above VC. At slow_cold it reaches 1.49 V, which leaves the 10 uA feed
+* about 0.13 V from VDD = 1.62 V. Rb sets CS about 0.27 V above ground there, so the tail stays
 * saturated for a cell whose pair-average threshold is 120 mV high, and the lvt cascodes still
 * leave the pair 0.17 V or more for one whose threshold is 120 mV low.
 XRT IL VCASC VSS sky130_fd_pr__res_high_po_1p41 l=1      ; joins the feed to the decoupled tap
