@@ -779,10 +779,13 @@ proc latch {top} {
         [list INA $bla_x via2 INB $blb_x via2 PA $pa_x via2 PB [expr {-$pa_x}] via2 \
             PAr $pa_x via2 PBl [expr {-$pa_x}] via2 VSS [expr {-$ring_x}] via1 VSS $ring_x via1]
     set g1 [expr {$y - $tallest / 2.0 - 0.275 - $lp}]
-    channel gn2 [list INB $g1 INA [expr {$g1 - $lp}] CLKB [expr {$g1 - 2 * $lp}]] \
-        [list INB $blb_x via2 INA $bla_x via2 CLKB $clkb_x via2]
+    # The tail's clock runs under a VSS shield and as far right of the axis as left of it.
+    # Beside INA it gave BLA almost three times the clock coupling of BLB.
+    channel gn2 [list INB $g1 INA [expr {$g1 - $lp}] VSS [expr {$g1 - 2 * $lp}] CLKB [expr {$g1 - 3 * $lp}]] \
+        [list INB $blb_x via2 INA $bla_x via2 VSS [expr {-$ring_x}] via1 VSS $ring_x via1 \
+            CLKB $clkb_x via2 CLKB [expr {-$clkb_x}] end]
     set bit_lines_end [expr {$g1 - $lp}]
-    set ring_bottom [expr {$g1 - 2 * $lp - 0.8}]
+    set ring_bottom [expr {$g1 - 3 * $lp - 0.8}]
     ring p [expr {-$ring_x}] $ring_bottom $ring_x $ring_top
     lappend vss_sides $ring_bottom
     foreach y $vss_sides {
