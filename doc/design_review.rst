@@ -217,3 +217,42 @@ Review of the plan for the drawn core
        and both configurations run side by side. The whole .ci/run took 29.5 minutes on a
        clean clone.
      - CI wall time on a clean clone
+
+Review of the drawn core as landed
+----------------------------------
+
+The landed column was read and run on scratch copies, with the core rebuilt and extracted
+and the front end's operating points taken at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 14 28 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A3
+     - The latch's input pair, its cross-coupled pairs and the reference cascodes are single
+       devices in the schematic but two fingers in the layout. The kit bins its models by
+       width, and two 2/0.5 lvt fingers carry 14 % less current than one 4/0.5 at ss, -40 C.
+     - schematic-only figures describe another latch
+     - Every device that the layout splits is written as its fingers, the cascodes with
+       their shared drain.
+     - trim bench; LVS of the drawn core
+   * - A4
+     - The latch's CLKB couples 0.403 fF into BLA and 0.145 fF into BLB in the extracted core
+       (beside INA and over half the axis), about 4 mV of kick at the bit lines at every
+       decision.
+     - trim range spent on layout
+     - The tail's clock runs under a VSS shield and as far right of the axis as left of it.
+       The extracted core gives 0.142 fF and 0.146 fF.
+     - clock_coupling_balance (core_read prints the coupling from the run's extracted core)
+   * - A5
+     - The ladder's feed runs with Vsd 0.146 V against Vdsat 0.138 V at slow_cold and carries
+       9.3 uA instead of 10 uA.
+     - skew and gate-line levels drift at slow_cold
+     - Feed and reference units of 20/2 (Vdsat 0.078 V against Vsd 0.125 V at slow_cold),
+       9.62 uA at slow_cold and 10.21 uA at fast_hot.
+     - ladder_current (ota bench at every corner)

@@ -233,3 +233,35 @@ Each failure met while building the column, with its cause and the fix that was 
 - Fix: the supply bench runs the controller at reltol 1e-3 through calibration, idle and reads
   for its currents and the CAL_DONE check, and the calibration at 1e-4 moved to the margin bench
   (`make ctrl-margin`), which is run by hand and recorded.
+
+## Schematic latch unlike the drawn one
+
+- Symptom: the latch's input pair, its cross-coupled pairs and the reference pair's cascodes
+  were single devices in the schematics and two fingers each in the layout, and LVS still
+  matched because netgen merges parallel devices.
+- Cause: the kit bins its models by width, so two 2/0.5 lvt fingers carry 14 % less current
+  than one 4/0.5 at ss, -40 C. The trim and model benches, which place the schematics,
+  described another latch than the extracted core.
+- Fix: every device that the layout splits is written as its fingers (the cascodes with their
+  shared drain), and LVS matches device for device.
+
+## Latch clock coupled into one bit line
+
+- Symptom: in the extracted core CLKB coupled 0.403 fF into BLA and 0.145 fF into BLB, about
+  4 mV of kick at the bit lines at every decision, which the trim had to absorb.
+- Cause: the tail's clock line ran in the channel below the input pair next to INA and only
+  from the clock riser to the axis, so INB was far from it and the right half had no clock.
+- Fix: a VSS line now lies between the input lines and the clock, and the clock line reaches
+  as far right of the axis as left. The extracted coupling is 0.142 fF into BLA and 0.146 fF
+  into BLB (core_read at slow_cold, extracted core), and core_read prints it.
+
+## Ladder feed at the edge of saturation
+
+- Symptom: at slow_cold the ladder's feed had Vsd 0.148 V against a Vdsat of 0.138 V and gave
+  9.27 uA instead of 10 uA, so the skew step and the gate-line levels moved there.
+- Cause: the string puts VCASC near 1.47 V at 1.62 V, and the 5/2 units ran at Vdsat near
+  0.14 V.
+- Fix: feed and reference units of 20/2, Vdsat 0.078 V against Vsd 0.125 V. The feed gives
+  9.62 uA at slow_cold (ota bench, schematic bias and ladder, Vdsat from the operating point of
+  its deck). The rest of the loss is the feed's output conductance against a
+  reference diode at 1.28 V, and the OTA bench holds the ladder current between 9.5 and 10.5 uA.
