@@ -85,12 +85,12 @@ ctrl-margin: build
 # CROSSINGS
 # Each block's shortest bench once at slow_cold and at three crossings that the corners leave out,
 # by hand and never in CI. Every bench runs even after one misses a row, and the target fails at the end.
-# signoff sim takes no single mismatch sample, and --samples adds mismatch runs to every bench,
-# so only trim gets it and runs the first two of its fixed seeds.
+# signoff sim takes no single mismatch sample. core_dc's sampled rows are left out with --samples 0,
+# and trim runs the first two of its fixed seeds.
 crossings: build
 	@status=0; corners=slow_cold,fast_hot_low_vdd,slow_cold_rc_low,fast_hot_rc_high; \
 	for bench in core_dc ota; do \
-		signoff sim benches/crossings.toml $$bench --corner $$corners -j 3 --out $(BUILD)/crossings/$$bench || status=1; \
+		signoff sim benches/crossings.toml $$bench --corner $$corners --samples 0 -j 3 --out $(BUILD)/crossings/$$bench || status=1; \
 	done; \
 	signoff sim benches/crossings.toml trim --corner $$corners --samples 2 -j 3 --out $(BUILD)/crossings/trim || status=1; \
 	signoff sim benches/crossings.toml read --corner $$corners -j 3 --out $(BUILD)/crossings/read || status=1; \

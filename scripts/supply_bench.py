@@ -16,7 +16,6 @@ import puf_measure as pm
 ROOT = cb.ROOT
 COSIM = ROOT / "build" / "cosim" / "puf_ctrl_cosim.vvp"
 CTRL = ROOT / "build" / "ctrl" / "puf_ctrl.spice"
-LOAD_FF = 5.0                  # each controller output in the stand-alone deck
 CTRL_RELEASE = 2               # reset release edge of the stand-alone controller
 CTRL_CAL_LIMIT = 49            # release to CAL_DONE, as the logic bench allows
 CTRL_SEARCH_CLOCKS = 15        # five code bits of three reads each
@@ -30,11 +29,6 @@ PD_AVERAGE_CYCLES = 10         # last cycles of the power-down run
 
 COMMANDS = ["enrol", "keyrd"] + [f"mask_in{i}" for i in range(16)]
 INPUTS = ["clk", "rst_n", "en", "rd", "addr0", "addr1", "addr2", "addr3", "skew0", "skew1"] + COMMANDS + ["sa"]
-BUFFERED = (["norm", "skp", "skn"] + [f"wlin{i}" for i in range(17)]
-            + [f"code{i}" for i in range(5)] + ["cal", "lclk", "dout", "dvalid", "cal_done"]
-            + [f"mask{i}" for i in range(16)] + ["enrol_done"] + [f"key{i}" for i in range(16)] + ["key_valid"])
-ANALOG_PINS = (["norm", "skp", "skn"] + [f"wlin{i}" for i in range(17)]
-               + [f"code{i}" for i in range(5)] + ["cal", "lclk", "sa"])
 
 # Any of these in an ngspice log voids the run.
 FAILURE = re.compile(r"error|fatal|abort|too small|singular|no convergence|failed|cannot|can't"
@@ -48,11 +42,6 @@ def schedule():
     return [cb.Phase(0.0, [cb.Read(cell) for cell in range(16)])]
 
 
-def input_net(name):
-    """Bench net of a controller input; the supply benches give no enrolment or key command."""
-    return "0" if name in COMMANDS else name
-
-
 def read_window():
     """Rising edges that open and close the continuous reads of all 16 cells."""
     plan, _ = cb.timeline(schedule())
@@ -60,7 +49,28 @@ def read_window():
     return edges[0], edges[-1] + cb.READ_CYCLES
 
 
-# DECK PARTS
+# DECKS
+# The decks under benches/ include their models, blocks and controller by fixed names in the
+# run folder, which run_folder links to what signoff and the build provide.
+DECKS = {name: ROOT / "benches" / f"supply_{name}.sp" for name in ("read", "ctrl", "powerdown")}
+
+
+def expected_nodes(deck):
+    """Nodes of the synthesised controller's instance in a deck, from its port list: inputs on
+    the bench nets, outputs on their own name (ctrl) or behind the output buffers (powerdown)."""
+    nodes = []
+    for port in ctrl_ports():
+        name = port.lower()
+        if name in INPUTS:
+            nodes.append("0" if name in COMMANDS else name)
+        elif name == "vdd":
+            nodes.append("vdd_logic")
+        elif name == "vss":
+            nodes.append("0")
+        else:
+            nodes.append(name if deck == "ctrl" else f"q_{name}")
+    return nodes
+
 
 def ctrl_ports():
     text = CTRL.read_text()
@@ -70,193 +80,15 @@ def ctrl_ports():
     return match.group(1).split()
 
 
-def ctrl_instance(output_net):
-    """Synthesised controller with its inputs on the bench nets and output_net(port) for outputs."""
-    nodes = []
-    for port in ctrl_ports():
-        name = port.lower()
-        if name in INPUTS:
-            nodes.append(input_net(name))
-        elif name == "vdd":
-            nodes.append("vdd_logic")
-        elif name == "vss":
-            nodes.append("0")
-        else:
-            nodes.append(output_net(name))
-    return "xlogic " + " ".join(nodes) + " puf_ctrl"
-
-
-def buffered_net(port):
-    """Bench net name of a controller output, as the cosim wrapper and the analog block name it."""
-    if port == "wlr":
-        return "wlin16"
-    match = re.fullmatch(r"wl(\d+)", port)
-    return f"wlin{match.group(1)}" if match else port
-
-
-def analog_instance():
-    return "xdut vdd 0 ibias en " + " ".join(ANALOG_PINS) + " bakpuf_analog"
-
-
-def supply_lines():
-    return [
-        "* SUPPLY AND BIAS",
-        "vsupply vdd_source 0 {vdd}",
-        "rsupply vdd_source vdd 0.5",
-        "vbuffers vdd vdd_buffers 0",
-        "",
-        "* BENCH BIAS SOURCE",
-        "* A pfet mirror on its own supply gives IBIAS a real output impedance, so with EN low",
-        "* it saturates instead of forcing 10 uA into an open pin. vibias counts the pin current",
-        "* into the supply figures.",
-        "vbench vbench 0 {vdd}",
-        "iref refdiode 0 10u",
-        "xref1 refdiode refdiode vbench vbench sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58",
-        "xref2 ibias_source refdiode vbench vbench sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58",
-        "vibias ibias_source ibias 0",
-    ]
-
-
-# DECKS
-
-def read_deck(header, netlist):
-    controls, _, stop = cb.stimulus(schedule())
-    lines = [
-        "bakpuf supply: continuous reads after calibration, controller in d_cosim",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/netlist/bakpuf_analog.sp",
-        f".include {ROOT}/benches/puf_ctrl_cosim.sp",
-        f'.model puf_ctrl_vlog d_cosim simulation="ivlng" sim_args=["{COSIM}"]',
-        "",
-        *supply_lines(),
-        "",
-        *cb.clock_and_controls(controls),
-        "",
-        "* CONTROLLER AND OUTPUT BUFFERS",
-        cb.wrapped_line("xctrl", [input_net(name) for name in INPUTS] + BUFFERED
-                        + ["vdd_buffers", "0", "puf_ctrl_cosim"]),
-        "",
-        "* WHOLE CIRCUIT",
-        analog_instance(),
-        "",
-        ".control",
-        "set num_threads=1",
-        "save i(vsupply) i(vibias) i(vbuffers) v(clk) v(cal_done) v(dvalid) v(lclk)",
-        f"tran 0.1n {stop * 1e9:.1f}n",
-        "let idd = -i(vsupply) + i(vibias)",
-        "wrdata read.txt idd i(vbuffers) v(clk) v(cal_done) v(dvalid) v(lclk)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def ctrl_stimulus():
-    """Reset release and the search, an idle stretch, then a read request with a new address in
-    every cycle.
-
-    SA moves once a cycle in the low phase, as the latch output does, which is the most activity
-    that the vote counter and DOUT can see. It holds while idle, where the latch is not clocked.
-    """
-    controls = {name: cb.Pwl(0) for name in
-                ["rst_n", "rd", "addr0", "addr1", "addr2", "addr3", "skew0", "skew1", "sa"]}
-    controls["en"] = cb.Pwl(1)
-    controls["rst_n"].set(cb.edge(CTRL_RELEASE) - cb.PERIOD / 2, 1)
-    for n in range(*CTRL_READS):
-        launch = cb.edge(n) - cb.PERIOD / 2
-        controls["rd"].set(launch, 1)
-        for bit in range(4):
-            controls[f"addr{bit}"].set(launch, (n >> bit) & 1)
-    controls["rd"].set(cb.edge(CTRL_READS[1]) - cb.PERIOD / 2, 0)
-    for n in range(CTRL_CYCLES):
-        if not CTRL_IDLE[0] <= n < CTRL_IDLE[1]:
-            controls["sa"].set(cb.edge(n) + cb.PERIOD / 2 + 5e-9, n % 2)
-    return controls
-
-
-def ctrl_deck(header, library, name="ctrl", reltol=None, cycles=CTRL_CYCLES):
-    stop = cb.edge(cycles)
-    lines = [
-        "bakpuf supply: synthesised controller alone",
-        f".include {header}",
-        f".include {library}",
-        f".include {CTRL}",
-        "* KLU halves the run time of these twenty thousand equations, and no .noise is run here.",
-        ".option klu",
-        *([f".option reltol={reltol:g}"] if reltol else []),
-        "",
-        "* SUPPLY",
-        "vlogic vdd_logic 0 {vdd}",
-        "",
-        *cb.clock_and_controls(ctrl_stimulus()),
-        "",
-        "* CONTROLLER",
-        ctrl_instance(lambda port: port),
-    ]
-    lines += [f"cload_{port} {port} 0 {LOAD_FF:g}f" for port in ctrl_ports()
-              if port.lower() not in INPUTS + ["vdd", "vss"]]
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "save i(vlogic) v(clk) v(cal) v(lclk) v(cal_done)",
-        f"tran 1n {stop * 1e9 + 1:.1f}n",
-        "let idd = -i(vlogic)",
-        f"wrdata {name}.txt idd v(clk) v(cal) v(lclk) v(cal_done)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def powerdown_deck(header, netlist, library):
-    stop = cb.edge(PD_CYCLES) * 1e9 + 1
-    lines = [
-        "bakpuf supply: power-down with the clock running, synthesised controller",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {library}",
-        f".include {CTRL}",
-        f".include {ROOT}/netlist/bakpuf_analog.sp",
-        "",
-        *supply_lines(),
-        "vlogic vdd vdd_logic 0",
-        "",
-        *cb.clock_and_controls({}),
-        "ven en 0 0",
-        "vrst_n rst_n 0 {vdd}",
-        "vrd rd 0 0",
-    ]
-    lines += [f"v{name} {name} 0 0" for name in ["addr0", "addr1", "addr2", "addr3", "skew0", "skew1"]]
-    lines += [
-        "",
-        "* CONTROLLER AND OUTPUT BUFFERS",
-        ctrl_instance(lambda port: f"q_{port}"),
-    ]
-    buffered = {buffered_net(port.lower()): port.lower() for port in ctrl_ports()}
-    for net in BUFFERED:
-        lines.append(f"xbuf_{net} q_{buffered[net]} {net} vdd_buffers 0 dig_buf")
-    lines += [
-        "",
-        "* WHOLE CIRCUIT",
-        analog_instance(),
-        "",
-        "* The latch's SR stage holds its last bit with LCLK high, and the operating point would",
-        "* otherwise put it at its metastable midpoint with both inverters conducting. It is set",
-        "* through DOUT, because an extracted core renames the stage's inner nodes.",
-        ".nodeset v(sa)=0",
-        "",
-        ".control",
-        "set num_threads=1",
-        "save i(vsupply) i(vibias) i(vbuffers) i(vlogic) v(clk) v(lclk) v(vdd) v(ibias) v(sa)",
-        f"tran 1n {stop:.1f}n",
-        "let idd = -i(vsupply) + i(vibias)",
-        "wrdata powerdown.txt idd i(vbuffers) i(vlogic) v(clk) v(lclk) v(vdd) v(ibias) v(sa) i(vibias)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def check_controller_instance(deck):
+    """The deck's controller instance must follow the synthesised port order, which ngspice would
+    otherwise take silently."""
+    text = DECKS[deck].read_text()
+    match = re.search(r"^xlogic\s+(.*?)\s+puf_ctrl\s*$", text, re.M)
+    if not match:
+        raise pm.MeasureError(f"{DECKS[deck].name}: no controller instance")
+    if match.group(1).split() != expected_nodes(deck):
+        raise pm.MeasureError(f"{DECKS[deck].name}: controller instance does not follow {CTRL.name}'s ports")
 
 
 def used_cells(library, output):
@@ -286,10 +118,25 @@ def build(directory):
         raise pm.MeasureError(f"make cosim ctrl-spice failed, see {log}")
 
 
-def start(directory, name, text):
-    (directory / f"{name}.sp").write_text(text)
+def run_folder(directory, header, netlist):
+    """Links the decks' fixed include names in the run folder."""
+    links = {"models.spice": header, "blocks.spice": netlist,
+             "analog.spice": ROOT / "netlist" / "bakpuf_analog.sp",
+             "cosim_wrapper.spice": ROOT / "benches" / "puf_ctrl_cosim.sp",
+             "cosim.vvp": COSIM, "controller.spice": CTRL}
+    for name, target in links.items():
+        link = directory / name
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(Path(target).resolve())
+    library_cells(directory)
+
+
+def start(directory, name, deck, parameters=()):
+    (directory / f"{name}.sp").write_text(DECKS[deck].read_text())
+    defines = [f"--define={key}={value}" for key, value in parameters]
     log = open(directory / f"{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=directory, stdout=log,
+    process = subprocess.Popen(["ngspice", "-b", *defines, f"{name}.sp"], cwd=directory, stdout=log,
                                stderr=subprocess.STDOUT)
     return process, log, time.monotonic()
 
@@ -351,26 +198,26 @@ def library_cells(directory):
                       directory / "sc_hd_cells.spice")
 
 
+def ctrl_parameters(cycles):
+    return [("tolerance", f"{CTRL_LOOSE_RELTOL:g}" if cycles == CTRL_CYCLES else "1e-4"),
+            ("stop", f"{cb.edge(cycles) * 1e9 + 1:.1f}n")]
+
+
 def simulate(directory, header, netlist):
-    """The whole-circuit read runs beside the controller's run and the power-down run, which
-    follow one another, so no more than two simulations run at once."""
+    """The whole-circuit read, the controller's run and the power-down run go side by side."""
     build(directory)
-    library = library_cells(directory)
-    decks = {
-        "ctrl_loose": ctrl_deck(header, library, "ctrl_loose", CTRL_LOOSE_RELTOL),
-        "powerdown": powerdown_deck(header, netlist, library),
-    }
-    read = start(directory, "read", read_deck(header, netlist))
+    for deck in ("ctrl", "powerdown"):
+        check_controller_instance(deck)
+    run_folder(directory, header, netlist)
+    runs = {"read": start(directory, "read", "read"),
+            "ctrl": start(directory, "ctrl", "ctrl", ctrl_parameters(CTRL_CYCLES)),
+            "powerdown": start(directory, "powerdown", "powerdown")}
     seconds, errors = {}, []
-    for name, text in decks.items():
+    for name, run in runs.items():
         try:
-            seconds[name] = finish(directory, name, start(directory, name, text))
+            seconds[name] = finish(directory, name, run)
         except pm.MeasureError as error:
             errors.append(str(error))
-    try:
-        seconds["read"] = finish(directory, "read", read)
-    except pm.MeasureError as error:
-        errors.append(str(error))
     if errors:
         raise pm.MeasureError("; ".join(errors))
     return seconds
@@ -419,7 +266,7 @@ def measure(directory, vdd):
     # At the bench's reltol of 1e-4 the controller takes about 22 s a cycle, and calibration,
     # idle and reads are 76 cycles, which outlast signoff's time-out. This run is at 1e-3, and
     # the margin bench runs calibration at 1e-4 outside CI.
-    ctrl, loose_cycles = ctrl_run(directory, "ctrl_loose", vdd)
+    ctrl, loose_cycles = ctrl_run(directory, "ctrl", vdd)
 
     # POWER-DOWN
     pd_stop = cb.edge(PD_CYCLES)
@@ -459,8 +306,9 @@ def measure(directory, vdd):
 def margin(directory, header, vdd):
     """Calibration of the synthesised controller at the bench's reltol."""
     build(directory)
-    deck = ctrl_deck(header, library_cells(directory), cycles=CTRL_TIGHT_CYCLES)
-    seconds = finish(directory, "ctrl", start(directory, "ctrl", deck))
+    check_controller_instance("ctrl")
+    run_folder(directory, header, os.environ["SIGNOFF_NETLIST"])
+    seconds = finish(directory, "ctrl", start(directory, "ctrl", "ctrl", ctrl_parameters(CTRL_TIGHT_CYCLES)))
     currents, cycles = ctrl_run(directory, "ctrl", vdd, CTRL_TIGHT_CYCLES)
     print(f"run time: ctrl {seconds:.0f} s")
     print(f"ctrl_cal_cycles = {cycles}")
