@@ -63,13 +63,17 @@ result with its source. The column model is described in `doc/model.md`.
 ## Design
 
 The preamplifier loads each bit line with a pfet bleed and an lvt diode. The bleeds are
-copies of a replica fed by four units of the tail's own bias, so they carry a fixed 95 % of
+copies of a replica fed by eight units of the tail's own bias, so they carry a fixed 95 % of
 half the tail at every corner and the diodes carry the rest near strong inversion. The gain
 from the cell gates to the bit lines is then set by the diode and not by the supply or the
-temperature, and the bit lines stay above 0.8 V at slow_cold. A read holds its word line for
-two cycles and the latch decides 75 ns after it rises, when the drawn bit lines (about 70 fF
-of wire each) have settled. The calibration search reads the reference pair with the same
-timing, three reads a bit.
+temperature. The diode's current is the small difference of two mirrored currents, so the
+replica and bleed fingers are long (0.6/4) to keep its spread low, and the bit lines stay
+above 0.8 V and the gain above 5 in each of 20 mismatch samples at slow_cold. Every device
+that the layout draws as fingers is written as those fingers in the schematics, because the
+kit bins its models by width. A read holds its word line for two cycles and the latch
+decides 75 ns after it rises, when the drawn bit lines (about 70 fF of wire each) have
+settled. The calibration search reads the reference pair with the same timing, three reads
+a bit.
 
 ## Results
 

@@ -293,3 +293,16 @@ Each failure met while building the column, with its cause and the fix that was 
   9.62 uA at slow_cold (ota bench, schematic bias and ladder, Vdsat from the operating point of
   its deck). The rest of the loss is the feed's output conductance against a
   reference diode at 1.28 V, and the OTA bench holds the ladder current between 9.5 and 10.5 uA.
+
+## Untrimmed offset wider once the latch was written as fingers
+
+- Symptom: in the CI run at 04de7de the untrimmed offset over the trim bench's 20 samples at
+  slow_cold had a sigma of 2.28 mV against the project's 1.95 mV (1.946 mV before), with the
+  trim range still 10.33 mV on its near side. The latch's share of the offset spread by
+  1.54 mV sigma at the gates, where two samples with the single-device latch had both given
+  0.74 mV.
+- Cause: not found yet. The spread appeared when the latch's input and cross-coupled pairs
+  were written as their drawn fingers, and the gain that refers the latch to the gates fell
+  from 7.7 to 6.9 at slow_cold with the front end's resizing.
+- Fix: none yet. The row is listed as pending, and the trim range still covers 4.5 times
+  the measured sigma.
