@@ -251,7 +251,8 @@ and the front end's operating points taken at every corner.
        width, and two 2/0.5 lvt fingers carry 14 % less current than one 4/0.5 at ss, -40 C.
      - schematic-only figures describe another latch
      - Every device that the layout splits is written as its fingers, the cascodes with
-       their shared drain.
+       their shared drain. The trim bench then gave the untrimmed offset a sigma of 2.28 mV
+       at slow_cold against the project's 1.95 mV, and that row is pending.
      - trim bench; LVS of the drawn core
    * - A4
      - The latch's CLKB couples 0.403 fF into BLA and 0.145 fF into BLB in the extracted core
@@ -268,3 +269,27 @@ and the front end's operating points taken at every corner.
      - Feed and reference units of 20/2 (Vdsat 0.078 V against Vsd 0.125 V at slow_cold),
        9.62 uA at slow_cold and 10.21 uA at fast_hot.
      - ladder_current (ota bench at every corner)
+
+Review of the plan for the column's release
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 14 28 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G5
+     - A clean-clone .ci/run took 60 to 68 minutes on 8 cores, with the supply bench (27
+       minutes) starting after the trim samples and ending the run, against an aim of 30.
+     - CI over its aim
+     - Each bench was timed alone at one corner (read 2.5 to 3 minutes, cal 3.5, a trim
+       sample 2, supply 10), which showed the runs themselves near the budget. core_dc
+       became operating points, the whole-circuit decks cap their step at 2 ns (read
+       figures within 0.003 mV at tt), and the supply bench runs its three plain decks side
+       by side. The whole .ci/run took 23.2 minutes on a clean clone at 7e9a0a0.
+     - CI wall time on a clean clone, and the README's run-time table
+

@@ -71,13 +71,13 @@ replica and bleed fingers are long (0.6/4) to keep its spread low, and the bit l
 above 0.8 V and the gain above 5 in each of 20 mismatch samples at slow_cold. Every device
 that the layout draws as fingers is written as those fingers in the schematics, because the
 kit bins its models by width. A read holds its word line for two cycles and the latch
-decides 75 ns after it rises, when the drawn bit lines (about 70 fF of wire each) have
+decides 75 ns after it rises, when the drawn bit lines (about 97 fF each in the extraction) have
 settled. The calibration search reads the reference pair with the same timing, three reads
 a bit.
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone at 32c7acc (both
+The figures below come from one whole `.ci/run` on a clean clone at 7e9a0a0 (both
 `signoff run` configurations, SIGNOFF OPEN and SIGNOFF PASS), except where the run column
 names another command. Corners
 are tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and
@@ -93,31 +93,35 @@ limit in the specification's terms.
 |---|---|---|---|---|---|
 | sign errors of +3 mV and -3 mV reads, 16 cells | 0 | 0 | tt, slow_cold, fast_hot | read | extracted core |
 | read time, word line to settled output | at most 100 ns | 79.4 ns | slow_cold (worst) | read | extracted core |
-| bit-line difference at the decision for 3 mV at the gates | at least 15 mV (project) | 17.4 mV; 17.8 mV at ff, 1.62 V, 125 C | slow_cold (worst) | read | extracted core |
-| bit-line common mode at the decision | at least 0.8 V (project) | 0.829 V | slow_cold | read | extracted core |
-| DC gain from the cell gates to the bit lines, codes 0, 16, 31 | at least 5 (project) | 7.69 | slow_cold (worst) | core_dc | extracted core |
-| bit-line common mode, codes 0, 16, 31 | at least 0.8 V (project) | 0.838 V | slow_cold | core_dc | extracted core |
-| offset at code 16 with no mismatch | at most 1.5 mV (project) | 0.56 to 0.75 mV | every corner | core_dc | extracted core |
-| offset after calibration, at the cell gates | at most 2 mV; 1 mV (project) | 1.125 mV (0.375 mV at tt and fast_hot), the project's 1 mV not met | slow_cold | cal | extracted core |
+| bit-line difference at the decision for 3 mV at the gates | at least 15 mV (project) | 15.55 mV; 15.07 mV at ff, 1.62 V, 125 C | slow_cold (worst) | read | extracted core |
+| bit-line common mode at the decision | at least 0.8 V (project) | 0.855 V | slow_cold | read | extracted core |
+| DC gain from the cell gates to the bit lines, codes 0, 16, 31 | at least 5 (project) | 6.87 | slow_cold (worst) | core_dc | extracted core |
+| bit-line common mode, codes 0, 16, 31 | at least 0.8 V (project) | 0.863 V | slow_cold | core_dc | extracted core |
+| DC gain at the selected cell's flip point, 20 mismatch samples | at least 5 (project) | 5.59 (lowest sample) | slow_cold | core_dc | extracted core |
+| bit-line common mode at the flip point, same samples | at least 0.8 V (project) | 0.826 V (lowest sample) | slow_cold | core_dc | extracted core |
+| offset at code 16 with no mismatch | at most 1.5 mV (project) | 0.55 to 0.75 mV | every corner | core_dc | extracted core |
+| offset after calibration, at the cell gates | at most 2 mV; 1 mV (project) | 0.625 mV (0.125 mV at tt, 0.375 mV at slow_cold) | fast_hot (worst) | cal | extracted core |
 | cycles from reset release to CAL_DONE | at most 64 | 49 | every corner | cal | extracted core |
-| offset left by the best trim code, 20 mismatch samples | at most 2 mV | 0.85 mV | slow_cold | trim | schematic |
-| offset before trim, same samples | (stretch, reported) | 0.44 to 3.75 mV, sigma 1.946 mV (project: at most 1.95) | slow_cold | trim | schematic |
-| nearer end of the trim range, same samples | at least 8.8 mV (project, 4.5 sigma) | 8.87 mV | slow_cold | trim | schematic |
+| offset left by the best trim code, 20 mismatch samples | at most 2 mV | 0.59 mV | slow_cold | trim | schematic |
+| offset before trim, same samples | (stretch, reported) | 0.16 to 5.52 mV, sigma 2.28 mV (project: at most 1.95, not met) | slow_cold | trim | schematic |
+| nearer end of the trim range, same samples | at least 8.8 mV (project, 4.5 sigma) | 10.33 mV | slow_cold | trim | schematic |
 | OTA phase margin, worst of NORM, SKP and calibration | at least 55 deg | 83.6 deg | fast_hot (worst) | ota | extracted core as load |
-| supply current while reading, bench bias included | at most 100 uA | 64.3 uA, of which the controller 17.6 uA | tt | supply | extracted core |
-| supply current in power-down, clock running | at most 200 nA (stretch) | 28.2 nA, of which bench-side output buffers 21.8 nA | tt | supply | extracted core |
+| ladder feed current | 9.5 to 10.5 uA (project) | 9.62 to 10.21 uA | slow_cold to fast_hot | ota | schematic |
+| supply current while reading, bench bias included | at most 100 uA | 68.4 uA, of which the controller 17.6 uA | tt | supply | extracted core |
+| supply current in power-down, clock running | at most 200 nA (stretch) | 28.5 nA, of which bench-side output buffers 21.8 nA | tt | supply | extracted core |
 | enrolment mask and key errors, offsets of 10 mV and 60 mV | 0 | 0 and 0 (8 of 16 kept) | tt | enrol | extracted core, sequencer in d_cosim |
-| cells kept at s = 30 mV, arrays of 4096 | at least 65 % | 70.6 % | tt | model | model |
-| worst bit error rate of kept cells over temperature and supply | at most 1 % | 0.019 % with the assumptions, 0 % on kit data alone | tt | model | model |
-| decision threshold, transistors against the model, 16 cells | at most 1 mV | 0.17 mV | tt | model | model and schematic |
+| cells kept at s = 30 mV, arrays of 4096 | at least 65 % | 70.3 % | tt | model | model |
+| worst bit error rate of kept cells over temperature and supply | at most 1 % | 0.020 % with the assumptions, 0 % on kit data alone | tt | model | model |
+| decision threshold, transistors against the model, 16 cells | at most 1 mV | 0.03 mV | tt | model | model and schematic |
 | correlation of cells sharing one amplifier | at most 0.05 (stretch) | 0.013 | tt | model | model |
 | controller testbench failures and unknowns after reset | 0 and 0 | 0 and 0 | none | logic | RTL in Icarus |
 | controller setup and hold slack, slow and fast Liberty corners | at least 0 ns | 5.27 and 0.262 ns; 8.28 and 0.198 ns | none | flow | routed controller |
 | controller routing violations | 0 | 0 | none | flow | routed controller |
 | drawn core: DRC errors (KLayout and Magic), LVS | 0, match | 0, match | none | bakpuf_core | layout |
 | drawn core: sign errors of +/-3 mV reads, bench-side trim | 0 | 0 | slow_cold | core_read | extracted core |
-| controller calibration at reltol 1e-4 | CAL_DONE by cycle 49 | 49 (calibration current 17.8 uA, 18.5 uA at reltol 1e-3) | tt | `make ctrl-margin` | standard cells |
-| sigma X of the cell pair, 256 cells | (sets the skew) | 78.9 mV (model bench), 87.8 mV (`make sigma`) | tt | model, `make sigma` | schematic |
+| drawn core: coupling of the latch clock CLKB into BLA less BLB | at most 0.02 fF (project) | -0.003 fF (0.142 and 0.146 fF) | none | core_read | extracted core |
+| controller calibration at reltol 1e-4 | CAL_DONE by cycle 49 | 49 (calibration current 17.8 uA, 18.5 uA at reltol 1e-3), run at 32c7acc | tt | `make ctrl-margin` | standard cells |
+| sigma X of the cell pair, 256 cells | (sets the skew) | 78.9 mV (model bench), 87.8 mV (`make sigma` at 32c7acc) | tt | model, `make sigma` | schematic |
 
 Four faults are planted and each was caught in that run: two DAC bits exchanged (fails the
 DAC's mid-code row), the search's polarity inverted (fails the logic bench), the ladder's
@@ -143,26 +147,28 @@ from fresh runs) and by `make layout-plot`.
 
 ### Run times
 
-Each bench at one corner, in the CI run on 8 cores with both configurations side by side
-(68 minutes in all, at 32c7acc).
+Each bench at one corner, in the CI run at 7e9a0a0 on 8 cores with both configurations side by
+side. The whole `.ci/run` took 23.2 minutes, against an aim of 30.
 
 | bench | time at one corner |
 |---|---|
-| read (7 us with the controller in d_cosim) | 13.6 to 16.9 min |
-| cal (two calibrations and two ramps, 9.7 us) | 18.2 to 19.5 min |
-| enrol (calibration, enrolment and key read) | 15.7 min |
-| supply (whole circuit, the controller at reltol 1e-3, power-down) | 27.2 min |
-| trim, one mismatch sample | 4.7 to 8.6 min |
-| model | 7.8 min |
-| flow (two OpenROAD threads) | 7.8 min |
-| core_dc | 1.9 to 3.1 min |
-| ota | 15 s |
-| core_read on the extracted core | 4.5 min |
+| read (7 us with the controller in d_cosim) | 3.3 to 4.1 min |
+| cal (two calibrations and two ramps, 9.7 us) | 4.5 to 4.9 min |
+| enrol (calibration, enrolment and key read) | 4.3 min |
+| supply (whole circuit, the controller at reltol 1e-3 and power-down, side by side) | 8.9 min |
+| trim, one mismatch sample | 2.2 to 3.5 min |
+| model | 2.6 min |
+| flow (two OpenROAD threads) | 3.2 min |
+| core_dc, a corner or a mismatch sample | 6 to 36 s |
+| ota | 6 s |
+| core_read on the extracted core | 0.9 to 1.1 min |
 
-The run misses the aim of 30 minutes. Each whole-circuit bench ran about 1.5 times as long as in
-the run at d831a11 (29.5 minutes), because the supply bench's three decks and the flow's two
-threads now run beside six other simulations on 8 cores, and the supply bench starts only after
-the trim bench's 20 samples, so it ends the run.
+With few other simulations running, read took 2.9 minutes at tt, cal 3.5 minutes and a trim
+sample about 2 minutes at 494190e, four to five times less than in the 68-minute run at
+32c7acc, so most of that run's time was not spent in the decks themselves. The whole-circuit decks cap their
+time step at 2 ns, which left every read figure at tt within 0.003 mV of the 0.5 ns cap, and
+core_dc takes operating points instead of DC sweeps. The supply bench's three decks run side by
+side, so the bench ends with its controller run (9 minutes) rather than after two runs in turn.
 
 ## Tools
 

@@ -41,17 +41,18 @@ come from schematics.
 This is the set that closes the corners. ota was run from the work tree at 0696bb3, whose
 netlists, benches and layout script give the same extracted core as 4c0bdd1, and trim, read
 and supply from a clean export of 4c0bdd110b447917b1ebe32d36d6e2788304b26a. core_dc was run
-again from the work tree at 1a5416c, after the preamplifier's bleed replica and diode loads
-were resized and the bench became one of operating points. That run used `--samples 0`,
-because the bench's two sampled rows are held at slow_cold alone, and one core. Its rows
+again from the work tree at 7e9a0a0, after the preamplifier's bleed replica and diode loads
+were resized, the latch was written as its fingers, the ladder feed was widened and the bench
+became one of operating points. That run used `--samples 0`, because the bench's two sampled
+rows are held at slow_cold alone, and four cores (`make crossings` runs it the same way). Its rows
 come from it, and the other benches' rows still describe the earlier front end. The logs
 are in `build/crossings/BENCH/spec/BENCH/CROSSING/` of each export or work tree.
 
 | block | bench | figure | limit | slow_cold | fast_hot_low_vdd | slow_cold_rc_low | fast_hot_rc_high | met |
 |---|---|---|---|---|---|---|---|---|
-| preamplifier and bit lines | core_dc | gain_min | >= 5 | 6.94 | 7.17 | 7.30 | 7.38 | yes |
-| preamplifier and bit lines | core_dc | bl_common_min_v | >= 0.8 V | 0.864 V | 1.311 V | 0.873 V | 1.670 V | yes |
-| preamplifier and DAC | core_dc | offset_code16_abs_mv | <= 1.5 mV | 0.56 mV | 0.73 mV | 0.57 mV | 0.73 mV | yes |
+| preamplifier and bit lines | core_dc | gain_min | >= 5 | 6.87 | 7.16 | 7.26 | 7.37 | yes |
+| preamplifier and bit lines | core_dc | bl_common_min_v | >= 0.8 V | 0.863 V | 1.310 V | 0.872 V | 1.670 V | yes |
+| preamplifier and DAC | core_dc | offset_code16_abs_mv | <= 1.5 mV | 0.55 mV | 0.73 mV | 0.56 mV | 0.73 mV | yes |
 | gate-line OTA | ota | pm_deg | >= 55 deg | 86.1 deg | 84.1 deg | 85.0 deg | 84.8 deg | yes |
 | sense amplifier and DAC | trim | offset_after_abs_mv, samples 1 and 2 | <= 2 mV | 0.16, 0.23 mV | 0.10, 0.16 mV | 0.10, 0.14 mV | 0.31, 0.23 mV | yes |
 | sense amplifier and DAC | trim | range_near_mv, samples 1 and 2 | >= 8.8 mV | 13.3, 15.5 mV | 21.8, 22.8 mV | 13.1, 15.1 mV | 22.4, 22.8 mV | yes |
@@ -104,7 +105,7 @@ The times are wall-clock times on a machine that carried other simulations at th
 
 | bench | runs | cores | set |
 |---|---|---|---|
-| core_dc | 4 | 1 | 24 s |
+| core_dc | 4 | 4 | 8 s |
 | ota | 4 | 3 | 23 s |
 | trim | 8 | 4 | 9.9 min |
 | read | 8 | 3 | 20.7 min |
