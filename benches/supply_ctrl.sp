@@ -38,6 +38,8 @@ vskew0 skew0_source 0 pwl(0.000n 0)
 rskew0 skew0_source skew0 100
 vskew1 skew1_source 0 pwl(0.000n 0)
 rskew1 skew1_source skew1 100
+* SA moves once a cycle in the low phase, as the latch output does, and holds while idle
+* (edges 53 to 59), where the latch is not clocked.
 vsa sa_source 0 pwl(0.000n 0 105.000n 0 105.200n {vdd} 155.000n {vdd} 155.200n 0 205.000n 0
 + 205.200n {vdd} 255.000n {vdd} 255.200n 0 305.000n 0 305.200n {vdd} 355.000n {vdd}
 + 355.200n 0 405.000n 0 405.200n {vdd} 455.000n {vdd} 455.200n 0 505.000n 0
