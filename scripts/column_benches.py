@@ -22,8 +22,8 @@ DECISION = 1.5 * PERIOD        # from a read's edge to the latch's decision
 FIRST_EDGE = 25e-9             # first rising CLK edge
 EDGE = 0.2e-9                  # bench edges
 PRINT_STEP = 0.5e-9
-# Between edges the bit lines settle slowly, and a 2 ns cap on the step left every read and cal
-# figure within 0.003 mV of the 0.5 ns cap at tt while taking a third fewer points.
+# Between edges the bit lines settle slowly, and a 2 ns cap on the step left the read figures
+# at tt within 0.003 mV of the 0.5 ns cap while taking a third fewer points.
 LARGEST_STEP = 2e-9
 RESET_CYCLES = 3
 CAL_CYCLES = 52                # reset release to the first read, three cycles after CAL_DONE
