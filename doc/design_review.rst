@@ -293,3 +293,28 @@ Review of the plan for the column's release
        by side. The whole .ci/run took 23.2 minutes on a clean clone at 7e9a0a0.
      - CI wall time on a clean clone, and the README's run-time table
 
+
+Review of the release's first landing
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 14 28 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A sigma from the trim bench's 20 samples at slow_cold carries a standard error of about
+       16 %, and a second fixed-seed draw of 20 samples differs by 13 %, so the project's
+       1.95 mV row is met or missed by the draw.
+     - the trim range's 4.5 sigma rests on the draw
+     - Not fixed yet, first of three attempts. Threshold sensitivities of every device, summed
+       over the 20 draws, give the latch's input pair 1.38 mV, the diode loads 1.21 mV and the
+       bleeds 0.72 mV, and the cross-coupled lvt pfets 0.02 mV. Diode loads of four times the
+       area bring the draws to 1.66 mV but lower the bit lines by 27 mV at slow_cold, past
+       bitline_level_mismatch on the drawn core, so the design is unchanged and the row is
+       pending at 2.28 mV.
+     - trim bench's 20 samples at slow_cold (trim_offset_spread, pending)

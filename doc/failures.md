@@ -183,6 +183,9 @@ Each failure met while building the column, with its cause and the fix that was 
   0.6 um fingers are the next suspect, and the DAC's two half groups at code 16 the third.
 - Fix: none taken. The diodes stay 1.2/1.5, and the trim rows hold the range at 4.5 times
   the measured spread.
+- Later finding: a paired run on the same 20 draws gives the diode loads 1.21 mV of the 2.28 mV
+  spread and halves their share at four times the area (below), so the four samples compared
+  here did not show it.
 
 ## Reference pair matched in voltage gain but not in transconductance
 
@@ -301,8 +304,56 @@ Each failure met while building the column, with its cause and the fix that was 
   trim range still 10.33 mV on its near side. The latch's share of the offset spread by
   1.54 mV sigma at the gates, where two samples with the single-device latch had both given
   0.74 mV.
-- Cause: not found yet. The spread appeared when the latch's input and cross-coupled pairs
-  were written as their drawn fingers, and the gain that refers the latch to the gates fell
-  from 7.7 to 6.9 at slow_cold with the front end's resizing.
-- Fix: none yet. The row is listed as pending, and the trim range still covers 4.5 times
-  the measured sigma.
+- Cause: the spread is real and has three main sources. We shifted the threshold (delvto) of
+  every device of sa_preamp, trim_dac and sa_latch by +10 mV and -10 mV in turn, in the trim
+  bench's own deck at slow_cold with mismatch off, and bisected the flip point at codes 15 and
+  16 to 0.001 mV. These sensitivities, summed over each sample's own threshold draws, predict
+  the untrimmed offset of the 20 samples with a correlation of 0.994 (sigma 2.34 mV against
+  2.28 mV measured, schematic, scratch copy at 5c48e62). Over the same draws the shares are:
+  - the latch's input pair, 1.38 mV (0.11 mV at the gates for 1 mV on one finger)
+  - the lvt diode loads, 1.21 mV (0.065 mV per mV)
+  - the bleeds, 0.72 mV (0.032 mV per mV, 38 fingers)
+  - the latch's cross-coupled nfets, 0.23 mV
+  - the cross-coupled lvt pfets, 0.02 mV (0.0005 mV per mV, so not the cause)
+  - the DAC, 0.05 mV, because codes 15 and 16 put every bit on opposite sides.
+
+  With the kit's matching coefficients in place of the draws the same sensitivities give an
+  expected sigma of 1.93 mV, so the design sits at its row and the CI figure is a high draw.
+- Fix: none that keeps the other rows, first attempt. Resized devices keep their mismatch
+  draws in the same order, so each candidate was scored on the CI's own 20 draws (first figure)
+  and by its expected sigma (second), with the sensitivities of the changed groups simulated again:
+
+  | change | 20 draws | expected |
+  |---|---|---|
+  | as landed | 2.34 mV | 1.93 mV |
+  | input pair fingers 2/1.0 | 2.20 mV | 1.85 mV |
+  | input pair fingers 2/2.0 | 2.12 mV | 1.80 mV |
+  | input pair fingers 4/0.5 | 2.20 mV | 1.85 mV |
+  | diode fingers 1.13/2.12 | 1.97 mV | 1.64 mV |
+  | diode fingers 1.39/2.6 | 1.77 mV | 1.49 mV |
+  | diode fingers 1.6/3 | 1.66 mV | 1.41 mV |
+  | diode fingers 2/3 | 1.69 mV | 1.44 mV |
+  | diode fingers 1.13/2.12, bleed and replica fingers 1.2/8 | 1.84 mV | 1.49 mV |
+
+  A larger or longer input pair loads the decision, so its sensitivity rises and it gains
+  little. The diodes gain most, but a longer lvt pfet has a higher threshold. Schematic runs of
+  read and core_dc at slow_cold and fast_hot (`signoff sim --schematic`) gave:
+
+  | diode fingers | margin, slow_cold | margin, ff 1.62 V 125 C | bit lines at the flip point, lowest of 20 samples |
+  |---|---|---|---|
+  | 0.8/1.5 (as landed) | 15.57 mV | 15.01 mV | 0.835 V |
+  | 1.4/2.6 | 15.41 mV | 16.13 mV | 0.812 V |
+  | 1.6/3 | 15.47 mV | 16.37 mV | 0.808 V |
+  | 2/3 | 14.40 mV | 15.01 mV | 0.826 V |
+
+  The extracted core's lowest sample in the CI run at 7e9a0a0 (0.826 V) sat 9 mV under the
+  as-landed schematic, so
+  1.6/3 would leave about 0.80 V against the project's 0.8 V on the drawn core, and 2/3 misses
+  the 15 mV margin. Drawn at 1.6/3 the core still matched in LVS and passed core_read, but the
+  wider diode row left p-diffusion more than 15 um from an n-tap (LU.3) in 16 places and the layout fault's patch no longer applied. The
+  diodes stay 0.8/1.5. The next attempt needs about 30 mV more bit-line level at slow_cold
+  for diodes of four times the area, or the latch's share lowered without loading the bit lines.
+- A scratch deck run by plain ngspice, without the `.spiceinit` that signoff writes (it sets
+  `ngbehavior=hsa`), draws other mismatch values from the same seed. Sample 1's deck gave a
+  flip point of -5.98 mV at code 16 that way and -4.34 mV under signoff, so a scratch run
+  must take that file along before its samples are compared with the bench's.
