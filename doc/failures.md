@@ -335,9 +335,10 @@ Each failure met while building the column, with its cause and the fix that was 
   | diode fingers 2/3 | 1.69 mV | 1.44 mV |
   | diode fingers 1.13/2.12, bleed and replica fingers 1.2/8 | 1.84 mV | 1.49 mV |
 
-  A larger or longer input pair loads the decision, so its sensitivity rises and it gains
-  little. The diodes gain most, but a longer lvt pfet has a higher threshold. Schematic runs of
-  read and core_dc at slow_cold and fast_hot (`signoff sim --schematic`) gave:
+  A larger or longer input pair raises its own sensitivity or the diodes' (0.11 to 0.17 mV per
+  mV at L = 2 um), so it gains little. The diodes gain most, but a longer lvt pfet has a higher
+  threshold (0.621 V at L = 1.5 um and 0.641 V at 3 um, ss, -40 C). Schematic runs of read and
+  core_dc at slow_cold and fast_hot (`signoff sim --schematic`) gave:
 
   | diode fingers | margin, slow_cold | margin, ff 1.62 V 125 C | bit lines at the flip point, lowest of 20 samples |
   |---|---|---|---|
@@ -347,12 +348,12 @@ Each failure met while building the column, with its cause and the fix that was 
   | 2/3 | 14.40 mV | 15.01 mV | 0.826 V |
 
   The extracted core's lowest sample in the CI run at 7e9a0a0 (0.826 V) sat 9 mV under the
-  as-landed schematic, so
-  1.6/3 would leave about 0.80 V against the project's 0.8 V on the drawn core, and 2/3 misses
-  the 15 mV margin. Drawn at 1.6/3 the core still matched in LVS and passed core_read, but the
-  wider diode row left p-diffusion more than 15 um from an n-tap (LU.3) in 16 places and the layout fault's patch no longer applied. The
-  diodes stay 0.8/1.5. The next attempt needs about 30 mV more bit-line level at slow_cold
-  for diodes of four times the area, or the latch's share lowered without loading the bit lines.
+  as-landed schematic, so 1.6/3 would leave about 0.80 V against the project's 0.8 V on the
+  drawn core, and 2/3 misses the 15 mV margin. Drawn at 1.6/3 the core still matched in LVS
+  and passed core_read, but the wider diode row left p-diffusion more than 15 um from an n-tap
+  (LU.3) in 16 places, and the planted layout fault shorted BLA to VSS on the new geometry. The
+  diodes stay 0.8/1.5. The next attempt needs about 30 mV more bit-line level at slow_cold for
+  diodes of four times the area, or the latch's share lowered without loading the bit lines.
 - A scratch deck run by plain ngspice, without the `.spiceinit` that signoff writes (it sets
   `ngbehavior=hsa`), draws other mismatch values from the same seed. Sample 1's deck gave a
   flip point of -5.98 mV at code 16 that way and -4.34 mV under signoff, so a scratch run
