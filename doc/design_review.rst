@@ -314,7 +314,7 @@ Review of the release's first landing
      - Not fixed yet, first of three attempts. Threshold sensitivities of every device, summed
        over the 20 draws, give the latch's input pair 1.38 mV, the diode loads 1.21 mV and the
        bleeds 0.72 mV, and the cross-coupled lvt pfets 0.02 mV. Diode loads of four times the
-       area bring the draws to 1.66 mV but lower the bit lines by 27 mV at slow_cold, past
-       bitline_level_mismatch on the drawn core, so the design is unchanged and the row is
-       pending at 2.28 mV.
+       area bring the draws to 1.66 mV but lower the bit lines by 27 mV at slow_cold, which
+       would leave the lowest sample of bitline_level_mismatch at about 0.80 V on the drawn
+       core, so the design is unchanged and the row is pending at 2.28 mV.
      - trim bench's 20 samples at slow_cold (trim_offset_spread, pending)

@@ -323,7 +323,7 @@ Each failure met while building the column, with its cause and the fix that was 
   draws in the same order, so each candidate was scored on the CI's own 20 draws (first figure)
   and by its expected sigma (second), with the sensitivities of the changed groups simulated again:
 
-  | change | 20 draws | expected |
+  | change | CI's 20 draws, predicted | expected |
   |---|---|---|
   | as landed | 2.34 mV | 1.93 mV |
   | input pair fingers 2/1.0 | 2.20 mV | 1.85 mV |
