@@ -23,13 +23,13 @@ set tail_l 2.0
 set tail_rows 3
 
 # Bleeds, replica and diode loads
-set bleed_fingers 19
+set bleed_fingers 20
 set replica_fingers 32
 set bleed_w 0.6
 set bleed_l 4.0
 set bleed_rows 6
-set diode_w 1.6
-set diode_l 1.5
+set diode_w 3.2
+set diode_l 3.0
 set diode_fingers 2
 
 # Latch
@@ -155,6 +155,15 @@ proc ring {kind x1 y1 x2 y2} {
             }
         }
     }
+}
+
+# A tap strip from one side of a ring to the other, on its diffusion and li only, so that it
+# crosses the channels' met1 and met2 freely.
+proc tap_strip {kind x1 y x2} {
+    lassign [expr {$kind eq "p" ? {psd psc} : {nsd nsc}}] diff cont
+    rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+    rect li $x1 [expr {$y - 0.165}] $x2 [expr {$y + 0.165}]
+    rect $cont [expr {$x1 + 0.5}] [expr {$y - 0.085}] [expr {$x2 - 0.5}] [expr {$y + 0.085}]
 }
 
 # DEVICES
@@ -637,6 +646,11 @@ proc bleeds {top} {
         }
         channel bs$r [list VDD $vdd $near [expr {$vdd - $lp}] BP [expr {$vdd - 2 * $lp}] $far [expr {$vdd - 3 * $lp}]] $taps
         set g [expr {$vdd - 4 * $lp}]
+        if {$r == [llength $rows] / 2 - 1} {
+            # An n-tap across the well between the channels of the middle rows, on the ring's
+            # diffusion and li, keeps every p-diffusion within 15 um of a tap (LU.3).
+            tap_strip n [expr {-$ring_x}] [expr {$g + $lp / 2.0}] $ring_x
+        }
         incr r
     }
     set end [expr {$diode_columns + 1}]

@@ -14,12 +14,13 @@ XMT8 CS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 XMT9 CS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BLEED REPLICA
-* Eight tail units into 32 bleed fingers, so each 19-finger bleed carries 4.75 uA, 95 % of half
-* the tail, and the diodes take the rest of a branch (half the tail and half the DAC). The diode
-* current is the small difference of two mirrored currents, so the replica has eight units and
-* 32 fingers of L = 4, which halves the spread of the bleeds against the replica. What is left is
-* mostly the tail's own mismatch, about 0.085 uA at slow_cold. A lower bleed share does not help,
-* because the gain is about the branch current over the diode current.
+* Eight tail units into 32 bleed fingers, so each 20-finger bleed carries 5 uA, the whole of
+* half the tail. At a cell's flip point each diode then carries half the DAC's sum, about
+* 0.46 uA at slow_cold, plus what the tail and the bleeds miss each other by, so its current
+* and its gm are set by the DAC rather than by the difference of two mirrored currents near
+* 5 uA. The replica has eight units and 32 fingers of L = 4, which halves the spread of the
+* bleeds against the replica; what is left is mostly the tail's own mismatch, about 0.085 uA
+* at slow_cold. The lower diode current raises the gain and the bit lines together.
 XMRN0 BP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRN1 BP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRN2 BP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -63,8 +64,8 @@ XMRP31 BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78
 
 * BLEEDS
 * Separate fingers of one width, because the kit's models are binned by width and a single
-* wide device does not carry 19/16 of a narrower replica.
-XMBA0 BLA BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78   ; 19 fingers, 46 um2 a side
+* wide device does not carry 20/16 of a narrower replica.
+XMBA0 BLA BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78   ; 20 fingers, 48 um2 a side
 XMBA1 BLA BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMBA2 BLA BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMBA3 BLA BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -83,6 +84,7 @@ XMBA15 BLA BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.7
 XMBA16 BLA BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMBA17 BLA BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMBA18 BLA BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMBA19 BLA BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMBB0 BLB BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMBB1 BLB BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMBB2 BLB BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -102,15 +104,16 @@ XMBB15 BLB BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.7
 XMBB16 BLB BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMBB17 BLB BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMBB18 BLB BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMBB19 BLB BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * DIODE LOADS
-* Two 0.8/1.5 lvt fingers a side, as drawn. At 0.5 to 1 uA they run near strong inversion, so
-* their gm sets a gain of 6 to 10 with the cell. They are wider than the 0.6 um fingers that
-* first set the gain, so the bit lines sit 25 mV higher at slow_cold and stay above 0.8 V over
-* the mismatch of tail, replica and bleeds, at the cost of a tenth of the gain.
-XMLA0 BLA BLA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMLA1 BLA BLA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMLB0 BLB BLB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMLB1 BLB BLB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* Two 1.6/3 lvt fingers a side, as drawn. A diode's threshold reaches the cell gates divided by
+* the gain, and four times the area of 0.8/1.5 fingers halves that share of the untrimmed
+* offset. The longer lvt device has a threshold about 20 mV higher, which the bleed at half the
+* tail more than returns to the bit lines. The W/L of 1.07 keeps the gain near 9 at slow_cold.
+XMLA0 BLA BLA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=3 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMLA1 BLA BLA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=3 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMLB0 BLB BLB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=3 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMLB1 BLB BLB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=3 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 .ends sa_preamp

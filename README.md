@@ -63,17 +63,19 @@ result with its source. The column model is described in `doc/model.md`.
 ## Design
 
 The preamplifier loads each bit line with a pfet bleed and an lvt diode. The bleeds are
-copies of a replica fed by eight units of the tail's own bias, so they carry a fixed 95 % of
-half the tail at every corner and the diodes carry the rest near strong inversion. The gain
-from the cell gates to the bit lines is then set by the diode and not by the supply or the
-temperature. The diode's current is the small difference of two mirrored currents, so the
-replica and bleed fingers are long (0.6/4) to keep its spread low, and the bit lines stay
-above 0.8 V and the gain above 5 in each of 20 mismatch samples at slow_cold. Every device
-that the layout draws as fingers is written as those fingers in the schematics, because the
-kit bins its models by width. A read holds its word line for two cycles and the latch
-decides 75 ns after it rises, when the drawn bit lines (about 97 fF each in the extraction) have
-settled. The calibration search reads the reference pair with the same timing, three reads
-a bit.
+copies of a replica fed by eight units of the tail's own bias, so each carries the whole of
+half the tail at every corner, and at a cell's flip point the diodes carry half the trim
+DAC's current, near 0.5 uA. The gain from the cell gates to the bit lines is then set by the
+diode and the DAC and not by the supply or the temperature. What the tail and the bleeds
+miss each other by adds to the diode's current, so the replica and bleed fingers are long
+(0.6/4) to keep its spread low, and the bit lines stay above 0.8 V and the gain above 5 in
+each of 20 mismatch samples at slow_cold. The diodes are long (two 1.6/3 fingers a side),
+because their threshold mismatch reaches the cell gates beside the latch's and sets the
+untrimmed offset that the trim range is sized for. Every device that the layout draws as
+fingers is written as those fingers in the schematics, because the kit bins its models by
+width. A read holds its word line for two cycles and the latch decides 75 ns after it rises,
+when the drawn bit lines (about 97 fF each in the extraction) have settled. The calibration
+search reads the reference pair with the same timing, three reads a bit.
 
 ## Results
 
