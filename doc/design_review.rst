@@ -311,10 +311,11 @@ Review of the release's first landing
        16 %, and a second fixed-seed draw of 20 samples differs by 13 %, so the project's
        1.95 mV row is met or missed by the draw.
      - the trim range's 4.5 sigma rests on the draw
-     - Not fixed yet, first of three attempts. Threshold sensitivities of every device, summed
-       over the 20 draws, give the latch's input pair 1.38 mV, the diode loads 1.21 mV and the
-       bleeds 0.72 mV, and the cross-coupled lvt pfets 0.02 mV. Diode loads of four times the
-       area bring the draws to 1.66 mV but lower the bit lines by 27 mV at slow_cold, which
-       would leave the lowest sample of bitline_level_mismatch at about 0.80 V on the drawn
-       core, so the design is unchanged and the row is pending at 2.28 mV.
-     - trim bench's 20 samples at slow_cold (trim_offset_spread, pending)
+     - Fixed at the second of three attempts. Threshold sensitivities of every device, summed
+       over the 20 draws, gave the latch's input pair 1.38 mV, the diode loads 1.21 mV and the
+       bleeds 0.72 mV, and the cross-coupled lvt pfets 0.02 mV. Each bleed now carries the
+       whole of half the tail, so a diode carries half the DAC's current (0.46 uA at
+       slow_cold) and the gain rises from 6.9 to 9.0, and the diodes are two 1.6/3 fingers a
+       side. The 20 samples give 1.12 mV on a scratch copy with the landed netlists, and the
+       kit's matching coefficients an expected sigma of 1.22 mV (1.93 mV before).
+     - trim bench's 20 samples at slow_cold (trim_offset_spread); read and core_dc rows

@@ -319,7 +319,7 @@ Each failure met while building the column, with its cause and the fix that was 
 
   With the kit's matching coefficients in place of the draws the same sensitivities give an
   expected sigma of 1.93 mV, so the design sits at its row and the CI figure is a high draw.
-- Fix: none that keeps the other rows, first attempt. Resized devices keep their mismatch
+- First attempt, not landed. Resized devices keep their mismatch
   draws in the same order, so each candidate was scored on the CI's own 20 draws (first figure)
   and by its expected sigma (second), with the sensitivities of the changed groups simulated again:
 
@@ -358,3 +358,31 @@ Each failure met while building the column, with its cause and the fix that was 
   `ngbehavior=hsa`), draws other mismatch values from the same seed. Sample 1's deck gave a
   flip point of -5.98 mV at code 16 that way and -4.34 mV under signoff, so a scratch run
   must take that file along before its samples are compared with the bench's.
+- Second attempt, landed at 78505e6: each bleed is 20 fingers, the whole of half the tail, and
+  the diodes are two 1.6/3 fingers a side. At a cell's flip point a diode then carries half
+  the DAC's sum (0.46 uA at slow_cold in an operating point of core_dc, schematic) instead of
+  about 0.77 uA, half the tail and half the DAC less a 4.75 uA bleed. Its gm falls, so the
+  gain rises from 6.9 to 9.0 at slow_cold and the latch's and the diodes' shares at the gates
+  fall with it, and its Vsg falls, so the bit lines rise by 33 mV at slow_cold and give back
+  the 27 mV that the longer diodes take. The tail's and bleeds' mismatch still moves the
+  diode's current, now by a larger fraction, and the lowest gain of core_dc's 20 samples is
+  6.49 (schematic). Each step, from `signoff sim` on scratch copies with the netlists of
+  78505e6 (schematic, except the last row, on the core extracted by Magic):
+
+  | change | trim_offset_spread, 20 samples | lowest bit lines, core_dc's 20 samples | margin slow_cold | margin ff 1.62 V 125 C |
+  |---|---|---|---|---|
+  | as landed before | 2.28 mV | 0.835 V | 15.57 mV | 15.01 mV |
+  | bleeds of 20 fingers | 1.35 mV | 0.856 V | 19.89 mV | 14.69 mV |
+  | bleeds of 20 fingers, diodes 1.6/3 | 1.12 mV | 0.828 V | 19.78 mV | 19.81 mV |
+  | the same, extracted core | (schematic) | 0.836 V | 19.33 mV | 17.99 mV |
+
+  The bleeds alone lose decision margin at ff, 1.62 V, 125 C, for a reason not examined, and
+  the longer diodes give it back. The extracted rows draw other mismatch values, because
+  extraction renumbers the devices. With the kit's matching coefficients in place of the
+  draws, the sensitivities simulated again on this design give an expected sigma of 1.22 mV
+  (1.93 mV before): the latch's input pair 0.77 mV, the bleeds 0.76 mV, the diodes 0.54 mV and
+  the cross-coupled nfets 0.21 mV. The 16 % standard error of a 20-sample sigma then leaves
+  the row's 1.95 mV more than three standard errors away. In the layout the bleeds' n-well
+  grew to 34 um, so an n-tap strip across it between the middle rows keeps LU.3, and the
+  planted layout fault's route runs 1.6 um lower, under the latch, which moved down by the
+  taller diode rows (at the old height it shorted BLA to VSS).
