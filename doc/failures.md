@@ -386,3 +386,21 @@ Each failure met while building the column, with its cause and the fix that was 
   grew to 34 um, so an n-tap strip across it between the middle rows keeps LU.3, and the
   planted layout fault's route runs 1.6 um lower, under the latch, which moved down by the
   taller diode rows (at the old height it shorted BLA to VSS).
+
+## CAL sink short of half a step
+
+- Symptom: in the trim bench's 20 samples at slow_cold the CAL sink moved the flip point at
+  code 16 by 0.16 to 0.55 mV against half an LSB of 0.41 to 0.56 mV, so the search's
+  truncation seemed only partly turned into rounding.
+- Cause: mostly the bench's resolution. Each flip point is bisected ten times over 80 mV, to
+  0.078 mV, and the shift is the difference of two of them. With the front end of 78505e6 the
+  same bench gives 0.47 to 0.63 mV against half LSBs of 0.44 to 0.58 mV, in steps of 0.078 mV.
+  Bisected 18 times instead (a scratch deck per sample, built from the bench's own deck with
+  only the straight flips at codes 15, 16 and 17 and the CAL flip at code 16), samples 1 to 8
+  give a CAL shift of 0.42 to 0.59 mV, 0.81 to 1.08 times half the mean step from code 15 to
+  code 17. What remains is the CAL unit's own mismatch against the units that switch at code
+  16, about 6 % for one 0.42/12 unit at 36 nA, and the step's own DNL. The old front end's
+  steps around code 16 spread from 0.31 to 2.4 mV in the same 20 samples, which widened the
+  earlier figure.
+- Fix: none needed. The CAL sink is one unit on IDB, half a code step by construction, and
+  the search's rounding error from it is under 0.1 mV in the eight samples.
