@@ -242,7 +242,9 @@ and the front end's operating points taken at every corner.
      - margin of read_sign on silicon
      - Eight replica units into 32 bleed fingers, every bleed and replica finger 0.6/4, and
        diode loads of two 0.8/1.5 fingers a side. The same run gives 0.870 V with a sigma of
-       20 mV (lowest sample 0.840 V) and a gain of 5.73 or more.
+       20 mV (lowest sample 0.840 V) and a gain of 5.73 or more. Under T1 the bleeds became
+       the whole of half the tail, so the diode's current is half the DAC's, and the diodes
+       two 1.6/3 fingers a side.
      - core_dc with 20 mismatch samples at slow_cold (preamp_gain_mismatch and
        bitline_level_mismatch, each sample)
    * - A3
@@ -252,7 +254,7 @@ and the front end's operating points taken at every corner.
      - schematic-only figures describe another latch
      - Every device that the layout splits is written as its fingers, the cascodes with
        their shared drain. The trim bench then gave the untrimmed offset a sigma of 2.28 mV
-       at slow_cold against the project's 1.95 mV, and that row is pending.
+       at slow_cold against the project's 1.95 mV, which T1 closes.
      - trim bench; LVS of the drawn core
    * - A4
      - The latch's CLKB couples 0.403 fF into BLA and 0.145 fF into BLB in the extracted core

@@ -1,0 +1,57 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import puf_measure as pm
+import trim_bench as tb
+
+
+def log_text(amplifier_mv=-1.0, pair_mv=0.4, lsb_mv=1.1, drop=None, extra=()):
+    """A trim log as the deck echoes it, for an amplifier offset a, a pair offset x and an ideal DAC."""
+    offset = amplifier_mv + (np.arange(tb.CODES) - 15.5) * lsb_mv
+    straight = -(pair_mv + offset)
+    exchanged = offset - pair_mv
+    lines = [f"flip 0 {code} {straight[code] / 1e3:.9g}" for code in range(tb.CODES)]
+    lines += [f"flip 1.000000e+00 {code} {exchanged[code] / 1e3:.9g}" for code in tb.EXCHANGED_CODES]
+    lines += [f"flip 2 {tb.START_CODE} {(straight[tb.START_CODE] + lsb_mv / 2) / 1e3:.9g}"]
+    lines += ["crossing            =  1.0e-04", "crossing 0 1e-04", "crossing 1 -2e-04", "undecided 0"]
+    if drop is not None:
+        lines.pop(drop)
+    return "\n".join(list(lines) + list(extra)) + "\n"
+
+
+def test_known_offsets():
+    figures = tb.trim_figures(tb.parse_flips(log_text()))
+    assert figures["reference_pair_mv"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["lsb_mv"] == pytest.approx(1.1, abs=1e-6)
+    assert figures["offset_before_mv"] == pytest.approx(-1.0, abs=1e-6)
+    assert figures["cal_shift_mv"] == pytest.approx(0.55, abs=1e-6)
+    assert figures["offset_preamp_mv"] == pytest.approx(-0.15, abs=1e-6)
+    assert figures["best_code"] in (15, 16)
+
+
+def test_numbers_in_any_format():
+    flips = tb.parse_flips(log_text())
+    assert flips["exchanged"][0] == pytest.approx(-1.0 + (0 - 15.5) * 1.1 - 0.4, abs=1e-6)
+
+
+def test_missing_flip_fails():
+    with pytest.raises(pm.MeasureError, match="missing"):
+        tb.parse_flips(log_text(drop=5))
+
+
+def test_garbled_line_fails():
+    with pytest.raises(pm.MeasureError, match="garbled"):
+        tb.parse_flips(log_text(extra=["flip 0 16 0.1e-3 gmin"]))
+    with pytest.raises(pm.MeasureError, match="garbled"):
+        tb.parse_flips(log_text(extra=["flip 7 16 0.1e-3"]))
+    with pytest.raises(pm.MeasureError, match="garbled"):
+        tb.parse_flips(log_text(extra=["crossing 0 stepping"]))
+
+
+def test_missing_count_fails():
+    with pytest.raises(pm.MeasureError, match="undecided"):
+        tb.parse_flips(log_text(drop=-1))

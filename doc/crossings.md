@@ -36,6 +36,33 @@ by Magic and the other blocks from their schematics (each run's `cells.spice` sh
 The trim bench places the reference pair, preamplifier, DAC and latch apart, so its figures
 come from schematics.
 
+## Results at 78505e6
+
+The preamplifier's bleeds became the whole of half the tail and its diode loads two 1.6/3
+fingers a side at 78505e6, so core_dc, trim and read were run again at slow_cold and the three
+crossings from a clean export of 78505e68136a4741db73ccbde2457d346c3aa598 (`make -s build`, then the three `signoff sim`
+commands of `make crossings`, with 3 cores, at a load of 6 to 9 on 8 cores). ota and supply
+were not run again. The ladder, OTA and bias are unchanged, and the supply current rises by
+the bleeds' extra 0.5 uA. core_dc and read simulate the core extracted by Magic, and trim the
+schematics.
+
+| block | bench | figure | limit | slow_cold | fast_hot_low_vdd | slow_cold_rc_low | fast_hot_rc_high | met |
+|---|---|---|---|---|---|---|---|---|
+| preamplifier and bit lines | core_dc | gain_min | >= 5 | 8.98 | 9.42 | 9.91 | 9.73 | yes |
+| preamplifier and bit lines | core_dc | bl_common_min_v | >= 0.8 V | 0.868 V | 1.309 V | 0.881 V | 1.671 V | yes |
+| preamplifier and DAC | core_dc | offset_code16_abs_mv | <= 1.5 mV | 0.55 mV | 0.73 mV | 0.56 mV | 0.73 mV | yes |
+| sense amplifier and DAC | trim | offset_after_abs_mv, samples 1 and 2 | <= 2 mV | 0.55, 0.35 mV | 0.39, 0.34 mV | 0.42, 0.26 mV | 0.47, 0.12 mV | yes |
+| sense amplifier and DAC | trim | range_near_mv, samples 1 and 2 | >= 8.8 mV | 15.6, 14.6 mV | 24.8, 21.4 mV | 15.9, 14.8 mV | 25.3, 21.5 mV | yes |
+| whole column | read | sign_errors | 0 | 0 | 0 | 0 | 0 | yes |
+| whole column | read | t_read_ns | <= 100 ns | 79.2 ns | 78.5 ns | 79.0 ns | 78.2 ns | yes |
+| whole column | read | bl_decision_min_mv | >= 15 mV | 19.3 mV | 18.0 mV | 21.5 mV | 19.7 mV | yes |
+| whole column | read | bl_common_decision_min_v | >= 0.8 V | 0.859 V | 1.304 V | 0.872 V | 1.670 V | yes |
+
+Every binding figure meets its row at every crossing. The read's decision margin rose from
+17.4 to 19.3 mV at slow_cold and from 17.8 to 18.0 mV at fast_hot_low_vdd, and at 1.62 V
+fast_hot_rc_high gives 18.7 mV. As before, the trim bench's two-sample trim_offset_spread
+(0.64 to 2.62 mV) is not the row's 20-sample figure.
+
 ## Results at 4c0bdd1
 
 This is the set that closes the corners. ota was run from the work tree at 0696bb3, whose
