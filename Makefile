@@ -5,7 +5,7 @@ ENROL_RUN := $(BUILD)/signoff/bakpuf.sim.enrol/spec/enrol/tt
 LAYOUT := $(BUILD)/layout/puf_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: build rtl logic cosim ctrl-spice flow demo test sigma plots layout layout-plot crossings ctrl-margin
+.PHONY: build rtl logic logic-figures cosim ctrl-spice flow demo test sigma plots layout layout-plot crossings ctrl-margin
 
 build: rtl cosim ctrl-spice layout
 
@@ -18,10 +18,26 @@ $(BUILD)/rtl/puf_ctrl.vvp: rtl/puf_ctrl.sv $(CLOCK_GATE)
 	@mkdir -p $(dir $@)
 	@iverilog -g2012 -Wall -o $@ $^
 
-logic: rtl/puf_ctrl.sv $(CLOCK_GATE) tb/puf_ctrl_tb.sv
+# CONTROLLER TESTBENCH
+# The testbench prints its failures and unknown outputs and finishes normally either way, and
+# logic fails unless both are 0. signoff voids every figure of a bench command that exits
+# non-zero, so its bench is logic-figures, which fails only when the simulation did not run to
+# its figures, and a failing testbench still reaches the rows as a value.
+LOGIC_LOG := $(BUILD)/logic/logic.log
+
+logic: logic-figures
+	@awk '/^(failures|unknown_after_reset) = / { if ($$3 != 0) bad = 1 } END { exit bad }' $(LOGIC_LOG) \
+		|| { echo "logic: the testbench reported failures or unknown outputs" >&2; exit 1; }
+
+logic-figures: rtl/puf_ctrl.sv $(CLOCK_GATE) tb/puf_ctrl_tb.sv
 	@mkdir -p $(BUILD)/logic
 	@iverilog -g2012 -o $(BUILD)/logic/puf_ctrl_tb.vvp tb/puf_ctrl_tb.sv rtl/puf_ctrl.sv $(CLOCK_GATE)
-	@vvp -n $(BUILD)/logic/puf_ctrl_tb.vvp
+	@status=0; vvp -n $(BUILD)/logic/puf_ctrl_tb.vvp > $(LOGIC_LOG) 2>&1 || status=$$?; \
+	cat $(LOGIC_LOG); \
+	if [ $$status -ne 0 ]; then echo "logic: vvp exited with $$status" >&2; exit 1; fi; \
+	for figure in failures unknown_after_reset; do \
+		grep -Eq "^$$figure = [0-9]+$$" $(LOGIC_LOG) || { echo "logic: no $$figure printed" >&2; exit 1; }; \
+	done
 
 cosim: $(BUILD)/cosim/puf_ctrl_cosim.vvp
 
