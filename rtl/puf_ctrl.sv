@@ -10,6 +10,7 @@ module puf_ctrl (
   input  logic [1:0]  SKEW,
   input  logic        ENROL,
   input  logic        KEYRD,
+  input  logic        LOCK,
   input  logic [15:0] MASK_IN,
   input  logic        SA,
   output logic        NORM,
@@ -27,7 +28,8 @@ module puf_ctrl (
   output logic [15:0] MASK,
   output logic        ENROL_DONE,
   output logic [15:0] KEY,
-  output logic        KEY_VALID
+  output logic        KEY_VALID,
+  output logic        REFUSED
 );
 
   localparam int SETTLE_CYCLES = 16;
@@ -81,10 +83,18 @@ module puf_ctrl (
   logic        plus_bit;      // result of the read at +s
 
   // REQUESTS
-  // A command needs the read engine free. A raw read accepted in the same cycle wins, and
-  // ENROL together with KEYRD is refused.
+  // A raw read is taken while RD is high, and ENROL or KEYRD only at its rising edge, seen
+  // against a copy of the pin from the last core clock edge, so a held request runs once.
+  // Either needs the read engine free. A raw read accepted in the same cycle wins, a command
+  // edge with the other command pin high is refused, and LOCK refuses raw reads and ENROL.
+  logic       enrol_last;
+  logic       keyrd_last;
+  logic       enrol_rise;
+  logic       keyrd_rise;
+  logic       ready;
   logic       accept;
   logic       command;
+  logic       refuse;
   logic       advance;
   logic       issue;
   logic       finish;
@@ -93,8 +103,13 @@ module puf_ctrl (
   logic [1:0] read_skew;
   logic [2:0] vote;
 
-  assign accept  = RD && CAL_DONE && (SKEW != 2'b11) && !read_first && !busy;
-  assign command = (ENROL ^ KEYRD) && CAL_DONE && !read_first && !busy && !accept;
+  assign enrol_rise = ENROL && !enrol_last;
+  assign keyrd_rise = KEYRD && !keyrd_last;
+  assign ready      = CAL_DONE && !read_first && !busy;
+
+  assign accept  = RD && ready && (SKEW != 2'b11) && !LOCK;
+  assign command = ready && !accept && ((enrol_rise && !KEYRD && !LOCK) || (keyrd_rise && !ENROL));
+  assign refuse  = (RD && (LOCK || SKEW == 2'b11)) || ((enrol_rise || keyrd_rise) && !command);
 
   // Enrolment reads follow each other every two cycles. A key read waits for each result,
   // which is shifted into KEY, before it looks at the next cell's bit in KEY[0].
@@ -109,13 +124,15 @@ module puf_ctrl (
   assign vote = ones + {2'b00, SA};
 
   // CORE CLOCK GATE
-  // The core clock runs only while a search, a command or a read is pending, or a request is
-  // at the pins. The cell latches the enable while CLK is low.
+  // The core clock runs only while a search, a command or a read is pending, RD is high, or
+  // ENROL or KEYRD differs from its copy. The last keeps the clock running until the copy has
+  // followed a request's fall as well as its rise, or the next rise would be missed. The cell
+  // latches the enable while CLK is low.
   logic core_enable;
   logic core_clk;
 
   assign core_enable = run && ((phase != DONE) || read_first || user_read || DVALID || busy
-                               || RD || ENROL || KEYRD);
+                               || RD || (ENROL != enrol_last) || (KEYRD != keyrd_last));
 
   sky130_fd_sc_hd__dlclkp_1 core_gate (.CLK(clk_run), .GATE(core_enable), .GCLK(core_clk));
 
@@ -181,6 +198,23 @@ module puf_ctrl (
 
         default: ;
       endcase
+    end
+  end
+
+  // REQUEST EDGES AND REFUSAL
+  // A refusal in the same cycle as an accepted request still sets REFUSED.
+  always_ff @(posedge core_clk or negedge async_reset_n) begin
+    if (!async_reset_n) begin
+      enrol_last <= 1'b0;
+      keyrd_last <= 1'b0;
+      REFUSED    <= 1'b0;
+    end else begin
+      enrol_last <= ENROL;
+      keyrd_last <= KEYRD;
+      if (refuse)
+        REFUSED <= 1'b1;
+      else if (accept || command)
+        REFUSED <= 1'b0;
     end
   end
 
@@ -307,6 +341,9 @@ module puf_ctrl (
   // falls while CLK is low with the enable set it holds GCLK high through power-down. The
   // NAND forces LCLK high from the synchroniser's first stage, which is cleared at once by
   // the reset and set only at the first clock edge after release, when GCLK is already low.
+  // EN goes straight into the NAND as well. EN falling while CLK is high in a read's second
+  // cycle raises GCLK at once, before the reset has cleared the first stage, and without
+  // this input LCLK would give the latch a runt decision.
   logic latch_enable;
   logic clk_run_n;
   logic latch_gclk;
@@ -316,7 +353,7 @@ module puf_ctrl (
 
   sky130_fd_sc_hd__dlclkp_1 latch_gate (.CLK(clk_run_n), .GATE(latch_enable), .GCLK(latch_gclk));
 
-  assign LCLK = ~(latch_gclk & sync_first);
+  assign LCLK = ~(latch_gclk & sync_first & EN);
 
   assign TRIM = CODE;
 

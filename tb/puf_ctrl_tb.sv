@@ -20,15 +20,15 @@ module puf_ctrl_tb;
   logic        norm, skp, skn, wlr, cal, lclk, dout, dvalid, cal_done;
   logic [15:0] wl;
   logic [4:0]  code, trim;
-  logic        enrol, keyrd, enrol_done, key_valid;
+  logic        enrol, keyrd, lock, enrol_done, key_valid, refused;
   logic [15:0] mask_in, mask, key;
 
   puf_ctrl dut (
     .CLK(clk), .RST_N(rst_n), .EN(en), .RD(rd), .ADDR(addr), .SKEW(skew), .ENROL(enrol),
-    .KEYRD(keyrd), .MASK_IN(mask_in), .SA(sa),
+    .KEYRD(keyrd), .LOCK(lock), .MASK_IN(mask_in), .SA(sa),
     .NORM(norm), .SKP(skp), .SKN(skn), .WL(wl), .WLR(wlr), .CODE(code), .CAL(cal),
     .LCLK(lclk), .DOUT(dout), .DVALID(dvalid), .CAL_DONE(cal_done), .TRIM(trim),
-    .MASK(mask), .ENROL_DONE(enrol_done), .KEY(key), .KEY_VALID(key_valid)
+    .MASK(mask), .ENROL_DONE(enrol_done), .KEY(key), .KEY_VALID(key_valid), .REFUSED(refused)
   );
 
   always #(PERIOD_NS / 2) clk = ~clk;
@@ -113,6 +113,9 @@ module puf_ctrl_tb;
   always @(trim or code)
     if (trim !== code) fail("TRIM differs from CODE");
 
+  always @(negedge lclk)
+    if (en !== 1'b1) fail("LCLK fell while EN was low");
+
   // The core clock must stop while nothing is pending.
   int core_edges = 0;
 
@@ -124,11 +127,11 @@ module puf_ctrl_tb;
   always @(clk) begin
     #1;
     if (reset_seen && ^{norm, skp, skn, wl, wlr, code, cal, lclk, dout, dvalid, cal_done, trim,
-                        mask, enrol_done, key, key_valid} === 1'bx) begin
+                        mask, enrol_done, key, key_valid, refused} === 1'bx) begin
       unknown_after_reset++;
-      $display("UNKNOWN at %0t ns: outputs %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b", $time,
+      $display("UNKNOWN at %0t ns: outputs %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b", $time,
                norm, skp, skn, wl, wlr, code, cal, lclk, dout, dvalid, cal_done, mask, enrol_done,
-               key, key_valid);
+               key, key_valid, refused);
     end
   end
 
@@ -163,6 +166,8 @@ module puf_ctrl_tb;
       fail($sformatf("%s: CAL_DONE, CAL or DVALID set while held in reset", where));
     if (enrol_done !== 1'b0 || key_valid !== 1'b0 || mask !== 16'd0 || key !== 16'd0)
       fail($sformatf("%s: ENROL_DONE, KEY_VALID, MASK or KEY set while held in reset", where));
+    if (refused !== 1'b0)
+      fail($sformatf("%s: REFUSED set while held in reset", where));
     if (lclk !== 1'b1)
       fail($sformatf("%s: LCLK not held high while held in reset", where));
   endtask
@@ -262,6 +267,10 @@ module puf_ctrl_tb;
 
       // word line and mux set at this edge
       pending = rd && skew != 2'b11;
+      if (pending && refused !== 1'b0)
+        fail($sformatf("%s: REFUSED still set after the read of cell %0d was taken", where, addr));
+      if (rd && skew == 2'b11 && refused !== 1'b1)
+        fail($sformatf("%s: REFUSED not set by SKEW = 11", where));
       if (pending) begin
         pending_addr = addr;
         if (wl !== (16'd1 << addr) || wlr !== 1'b0)
@@ -479,6 +488,8 @@ module puf_ctrl_tb;
     #1;
     if (enrol_done !== 1'b0)
       fail($sformatf("%s: ENROL_DONE still high once enrolment started", where));
+    if (refused !== 1'b0)
+      fail($sformatf("%s: REFUSED set once enrolment started", where));
     wait_command(where, 1'b1, ENROL_CYCLES, cycles);
     if (cycles != ENROL_CYCLES)
       fail($sformatf("%s: ENROL_DONE after %0d cycles, %0d expected", where, cycles, ENROL_CYCLES));
@@ -527,6 +538,8 @@ module puf_ctrl_tb;
     #1;
     if (key_valid !== 1'b0)
       fail($sformatf("%s: KEY_VALID still high once the key read started", where));
+    if (refused !== 1'b0)
+      fail($sformatf("%s: REFUSED set once the key read started", where));
     wait_command(where, 1'b0, offset, cycles);
     if (cycles != offset)
       fail($sformatf("%s: KEY_VALID after %0d cycles, %0d expected", where, cycles, offset));
@@ -765,6 +778,312 @@ module puf_ctrl_tb;
     check_refused(where, 1'b0, 1'b0);
   endtask
 
+  // EN low while CLK is high in a read's second cycle, when the latch clock's gate already
+  // holds its enable. LCLK must not fall, and no decision may be made before the recovery.
+  task automatic drop_before_evaluation(input string where, input bit enrolment);
+    int start, cycles, evaluations_before;
+    if (enrolment) begin
+      pulse(1'b1, 1'b0, 16'h0000, start);
+      @(posedge clk);
+    end else begin
+      @(negedge clk);
+      rd   = 1'b1;
+      addr = 4'd7;
+      skew = 2'b01;
+      @(posedge clk);
+      @(negedge clk);
+      idle_inputs();
+    end
+    @(posedge clk);
+    #7;
+    if (clk !== 1'b1 || lclk !== 1'b1 || dut.user_read !== 1'b1)
+      fail($sformatf("%s: not in a read's second cycle with CLK high", where));
+    evaluations_before = evaluations;
+    en = 1'b0;
+    #1;
+    if (lclk !== 1'b1)
+      fail($sformatf("%s: LCLK low after EN fell", where));
+    repeat (6) begin
+      @(clk);
+      #1;
+      if (lclk !== 1'b1)
+        fail($sformatf("%s: LCLK low while EN is low", where));
+    end
+    check_powered_down(where);
+    if (evaluations != evaluations_before)
+      fail($sformatf("%s: %0d latch decisions after EN fell", where, evaluations - evaluations_before));
+    @(negedge clk);
+    #5;
+    en = 1'b1;
+    wait_calibration(where, cycles);
+    check_code(where, 1'b0);
+    check_refused(where, 1'b0, 1'b0);
+  endtask
+
+  function automatic int key_cycles(input logic [15:0] kept);
+    key_cycles = 1 + 16 + 2 * $countones(kept);
+  endfunction
+
+  // ENROL or KEYRD held high well past the end of its command. It runs once with the usual
+  // latency, its flag stays high, nothing is refused, and the core clock stops while the pin
+  // is still high.
+  task automatic held_command(input string where, input bit enrolment, input logic [15:0] kept);
+    int k, limit, rises;
+    logic done, done_before;
+    log_count   = 0;
+    rises       = 0;
+    done_before = 1'b0;
+    limit       = enrolment ? ENROL_CYCLES : key_cycles(kept);
+    @(negedge clk);
+    enrol   = enrolment;
+    keyrd   = !enrolment;
+    mask_in = kept;
+    @(posedge clk);
+    for (k = 1; k <= limit + 40; k++) begin
+      @(posedge clk);
+      #1;
+      done = enrolment ? enrol_done : key_valid;
+      if (done === 1'b1 && done_before !== 1'b1) begin
+        rises++;
+        if (k != limit)
+          fail($sformatf("%s: flag rose %0d cycles after the accepting edge, %0d expected", where, k, limit));
+      end
+      if (done_before === 1'b1 && done !== 1'b1)
+        fail($sformatf("%s: flag fell while the request was held", where));
+      if (refused !== 1'b0)
+        fail($sformatf("%s: REFUSED set by a held request", where));
+      done_before = done;
+    end
+    if (rises != 1)
+      fail($sformatf("%s: flag rose %0d times for one held request", where, rises));
+    if (log_count != (enrolment ? 32 : $countones(kept)))
+      fail($sformatf("%s: %0d latch evaluations for one held request", where, log_count));
+    if (enrolment && mask !== expected_mask())
+      fail($sformatf("%s: MASK %h, model %h", where, mask, expected_mask()));
+    if (!enrolment && key !== expected_key(kept))
+      fail($sformatf("%s: KEY %h, model %h", where, key, expected_key(kept)));
+    check_clock_stopped({where, ", pin still high"});
+    @(negedge clk);
+    idle_inputs();
+    check_clock_stopped({where, ", pin released"});
+    if ((enrolment ? enrol_done : key_valid) !== 1'b1)
+      fail($sformatf("%s: flag fell once the request was released", where));
+  endtask
+
+  // A raw read in three cycles: RD for one, and DOUT with DVALID two edges after it was taken.
+  task automatic raw_read(input logic [3:0] index, input logic [1:0] skew_value, output logic value,
+                          output logic valid);
+    @(negedge clk);
+    rd   = 1'b1;
+    addr = index;
+    skew = skew_value;
+    @(negedge clk);
+    rd   = 1'b0;
+    skew = 2'b00;
+    repeat (2) @(posedge clk);
+    #1;
+    value = dout;
+    valid = dvalid;
+  endtask
+
+  // LOCK refuses raw reads and ENROL and still serves KEYRD. The raw port's read-out of the
+  // key (16 reads in NORM after a key read) gives nothing under LOCK, and the same reads with
+  // LOCK low return the key bits of the kept cells.
+  task automatic locked_ports(input string where, input logic [15:0] kept, input logic [15:0] known_key);
+    int i, start;
+    logic value, valid;
+    logic [15:0] mask_before, key_before, raw;
+    @(negedge clk);
+    lock        = 1'b1;
+    mask_before = mask;
+    pulse(1'b1, 1'b0, 16'h0000, start);
+    #1;
+    if (refused !== 1'b1)
+      fail($sformatf("%s: REFUSED not set by ENROL under LOCK", where));
+    check_refused({where, ", ENROL"}, 1'b1, key_valid);
+    if (mask !== mask_before)
+      fail($sformatf("%s: MASK changed by ENROL under LOCK", where));
+
+    read_key({where, ", KEYRD"}, kept, known_key, 1'b1);
+    key_before = key;
+    log_count  = 0;
+    for (i = 0; i < 18; i++) begin
+      raw_read(4'(i), i < 16 ? 2'b00 : 2'(i - 15), value, valid);
+      if (valid !== 1'b0)
+        fail($sformatf("%s: DVALID for a raw read of cell %0d under LOCK", where, i % 16));
+      if (wl !== 16'd0)
+        fail($sformatf("%s: word line %b on under LOCK", where, wl));
+      if (refused !== 1'b1)
+        fail($sformatf("%s: REFUSED not set by RD under LOCK", where));
+    end
+    if (log_count != 0)
+      fail($sformatf("%s: %0d latch evaluations for raw reads under LOCK", where, log_count));
+    if (key !== key_before || key_valid !== 1'b1 || mask !== mask_before)
+      fail($sformatf("%s: KEY, KEY_VALID or MASK moved under refused raw reads", where));
+    check_clock_stopped(where);
+
+    @(negedge clk);
+    lock = 1'b0;
+    raw  = '0;
+    for (i = 0; i < 16; i++) begin
+      raw_read(4'(i), 2'b00, value, valid);
+      if (valid !== 1'b1)
+        fail($sformatf("%s: no DVALID for cell %0d with LOCK low", where, i));
+      raw[i] = value;
+    end
+    if ((raw & kept) !== key_before)
+      fail($sformatf("%s: raw reads %h with LOCK low against KEY %h for mask %h", where, raw, key_before, kept));
+  endtask
+
+  // Under LOCK, KEYRD still takes MASK_IN from the pins and a dropped cell reads 0, so clearing
+  // MASK_IN[i] of a kept cell leaves KEY unchanged exactly when the cell holds 0. Whether KEY
+  // changed over one key read a cell gives the whole key.
+  task automatic manipulated_mask(input string where, input logic [15:0] kept);
+    int i;
+    logic [15:0] reference, changed;
+    @(negedge clk);
+    lock = 1'b1;
+    read_key({where, ", enrolled mask"}, kept, 16'h0000, 1'b0);
+    reference = key;
+    changed   = '0;
+    for (i = 0; i < 16; i++) begin
+      if (kept[i]) begin
+        read_key($sformatf("%s, MASK_IN[%0d] cleared", where, i), kept & ~(16'd1 << i), 16'h0000, 1'b0);
+        changed[i] = key !== reference;
+        if (changed[i] == (reference[i] == 1'b0))
+          fail($sformatf("%s: MASK_IN[%0d] cleared gave KEY %h against %h", where, i, key, reference));
+      end
+    end
+    if (changed !== reference)
+      fail($sformatf("%s: KEY changed for cells %h, key %h", where, changed, reference));
+    @(negedge clk);
+    lock = 1'b0;
+  endtask
+
+  // One cycle of requests set at a falling edge, looked at 1 ns after the next rising edge.
+  task automatic request(input logic rd_value, input logic [1:0] skew_value, input logic enrol_value,
+                         input logic keyrd_value);
+    @(negedge clk);
+    rd      = rd_value;
+    addr    = 4'd2;
+    skew    = skew_value;
+    enrol   = enrol_value;
+    keyrd   = keyrd_value;
+    mask_in = 16'h00ff;
+    @(posedge clk);
+    #1;
+  endtask
+
+  task automatic idle_for(input int cycles);
+    @(negedge clk);
+    idle_inputs();
+    repeat (cycles) @(posedge clk);
+    #1;
+  endtask
+
+  task automatic expect_refused(input string where, input logic value);
+    if (refused !== value)
+      fail($sformatf("%s: REFUSED %b, %b expected", where, refused, value));
+  endtask
+
+  task automatic wait_flag(input string where, input bit enrolment);
+    int cycles;
+    cycles = 0;
+    while ((enrolment ? enrol_done : key_valid) !== 1'b1 && cycles < 80) begin
+      @(posedge clk);
+      #1;
+      cycles++;
+    end
+    if (cycles == 80)
+      fail($sformatf("%s: command never finished", where));
+  endtask
+
+  // REFUSED is set by each kind of refusal, holds while idle, and is cleared by the next
+  // accepted request or by a reset.
+  task automatic refusal_flag(input string where);
+    int cycles;
+    request(1'b1, 2'b00, 1'b0, 1'b0);
+    expect_refused({where, ", raw read taken"}, 1'b0);
+    idle_for(3);
+    request(1'b1, 2'b11, 1'b0, 1'b0);
+    expect_refused({where, ", SKEW = 11"}, 1'b1);
+    idle_for(12);
+    expect_refused({where, ", idle after SKEW = 11"}, 1'b1);
+    request(1'b1, 2'b01, 1'b0, 1'b0);
+    expect_refused({where, ", raw read taken after SKEW = 11"}, 1'b0);
+    idle_for(3);
+
+    request(1'b1, 2'b11, 1'b0, 1'b0);
+    idle_for(2);
+    request(1'b0, 2'b00, 1'b1, 1'b0);
+    expect_refused({where, ", ENROL taken"}, 1'b0);
+    idle_for(5);
+    request(1'b0, 2'b00, 1'b0, 1'b1);
+    expect_refused({where, ", KEYRD during enrolment"}, 1'b1);
+    wait_flag({where, ", enrolment"}, 1'b1);
+    expect_refused({where, ", after the enrolment"}, 1'b1);
+    request(1'b0, 2'b00, 1'b1, 1'b0);
+    expect_refused({where, ", second ENROL taken"}, 1'b0);
+    wait_flag({where, ", second enrolment"}, 1'b1);
+
+    request(1'b0, 2'b00, 1'b1, 1'b1);
+    expect_refused({where, ", ENROL with KEYRD"}, 1'b1);
+    idle_for(3);
+    request(1'b0, 2'b00, 1'b0, 1'b1);
+    expect_refused({where, ", KEYRD taken"}, 1'b0);
+    wait_flag({where, ", key read"}, 1'b0);
+
+    request(1'b1, 2'b00, 1'b0, 1'b0);
+    request(1'b0, 2'b00, 1'b1, 1'b0);
+    expect_refused({where, ", ENROL in a raw read's second cycle"}, 1'b1);
+    idle_for(3);
+    request(1'b1, 2'b00, 1'b1, 1'b0);
+    expect_refused({where, ", ENROL beside a raw read taken"}, 1'b1);
+    idle_for(2);
+    if (dvalid !== 1'b1)
+      fail($sformatf("%s: no DVALID for the raw read taken beside a refused ENROL", where));
+
+    // under LOCK, cleared by KEYRD and by RST_N
+    @(negedge clk);
+    lock = 1'b1;
+    request(1'b0, 2'b00, 1'b0, 1'b1);
+    expect_refused({where, ", KEYRD taken under LOCK"}, 1'b0);
+    wait_flag({where, ", key read under LOCK"}, 1'b0);
+    request(1'b1, 2'b00, 1'b0, 1'b0);
+    expect_refused({where, ", RD under LOCK"}, 1'b1);
+    request(1'b0, 2'b00, 1'b0, 1'b1);
+    expect_refused({where, ", KEYRD taken after RD under LOCK"}, 1'b0);
+    wait_flag({where, ", second key read under LOCK"}, 1'b0);
+    request(1'b0, 2'b00, 1'b1, 1'b0);
+    expect_refused({where, ", ENROL under LOCK"}, 1'b1);
+    idle_for(2);
+    #5;
+    rst_n = 1'b0;
+    #1;
+    expect_refused({where, ", RST_N low"}, 1'b0);
+    @(negedge clk);
+    rst_n = 1'b1;
+    lock  = 1'b0;
+    repeat (10) @(negedge clk);
+
+    // before CAL_DONE, cleared by EN low
+    request(1'b0, 2'b00, 1'b1, 1'b0);
+    expect_refused({where, ", ENROL before CAL_DONE"}, 1'b1);
+    idle_for(1);
+    wait_calibration(where, cycles);
+    check_code(where, 1'b0);
+    expect_refused({where, ", after CAL_DONE"}, 1'b1);
+    @(negedge clk);
+    en = 1'b0;
+    #1;
+    expect_refused({where, ", EN low"}, 1'b0);
+    @(negedge clk);
+    en = 1'b1;
+    wait_calibration(where, cycles);
+    check_code(where, 1'b0);
+    expect_refused({where, ", after calibration"}, 1'b0);
+  endtask
+
   // MAIN SEQUENCE
   real amp_cases [12] = '{12.3, -9.7, 0.2, -0.6, 15.1, -15.2, 6.3, -3.4, 0.0, 7.5, -19.6, 21.7};
   real ref_cases [12] = '{0.4, -0.3, 0.0, 0.45, -0.1, 0.2, 0.0, -0.48, 0.0, 0.0, 0.0, 0.0};
@@ -781,6 +1100,7 @@ module puf_ctrl_tb;
     skew  = 2'bx;
     enrol = 1'bx;
     keyrd = 1'bx;
+    lock  = 1'bx;
     mask_in = 16'bx;
     noise_mv   = 0.0;
     noise_seed = 17;
@@ -792,6 +1112,7 @@ module puf_ctrl_tb;
     repeat (4) @(negedge clk);
     check_powered_down("reset");
     idle_inputs();
+    lock = 1'b0;
     rst_n = 1'b1;
     begin
       int cycles;
@@ -868,6 +1189,14 @@ module puf_ctrl_tb;
     read_key("key read at +-60 and +-10 mV", mask, 16'h1111, 1'b1);
     read_key("key read of a foreign mask", 16'h3c5a, 16'h1818, 1'b1);
 
+    // held requests, LOCK and REFUSED
+    held_command("held ENROL", 1'b1, 16'h0000);
+    held_command("held KEYRD", 1'b0, mask);
+    locked_ports("LOCK", mask, 16'h1111);
+    manipulated_mask("manipulated mask under LOCK", mask);
+    refusal_flag("REFUSED");
+    enrol_cells("enrolment after the REFUSED cases", 16'h5555, 1'b1);
+
     // refused commands
     commands_while_busy("commands while busy");
     commands_before_cal_done("commands before CAL_DONE");
@@ -902,6 +1231,8 @@ module puf_ctrl_tb;
     drop_during_evaluation("EN low in an evaluation, EN rising with CLK low", 1'b1, 1'b1);
     drop_during_evaluation("EN low in an evaluation, EN rising with CLK high", 1'b1, 1'b0);
     drop_during_evaluation("RST_N low in an evaluation", 1'b0, 1'b1);
+    drop_before_evaluation("EN low with CLK high in a raw read's second cycle", 1'b0);
+    drop_before_evaluation("EN low with CLK high in an enrolment read's second cycle", 1'b1);
     enrol_cells("enrolment after the drops", expected_mask(), 1'b0);
 
     $display("failures = %0d", failures);
