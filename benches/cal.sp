@@ -37,12 +37,13 @@ ren en_source en 100
 * CONTROLLER
 xctrl clk rst_n en rd addr0 addr1 addr2 addr3 skew0 skew1 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 sa norm skp skn wlin0 wlin1 wlin2 wlin3
-+ wlin4 wlin5 wlin6 wlin7 wlin8 wlin9 wlin10 wlin11 wlin12 wlin13 wlin14 wlin15
-+ wlin16 code0 code1 code2 code3 code4 cal lclk dout dvalid cal_done mask0
-+ mask1 mask2 mask3 mask4 mask5 mask6 mask7 mask8 mask9 mask10 mask11 mask12
-+ mask13 mask14 mask15 enrol_done key0 key1 key2 key3 key4 key5 key6 key7
-+ key8 key9 key10 key11 key12 key13 key14 key15 key_valid vdd 0 puf_ctrl_cosim
++ 0 0 0 0 0 sa norm skp skn wlin0 wlin1 wlin2
++ wlin3 wlin4 wlin5 wlin6 wlin7 wlin8 wlin9 wlin10 wlin11 wlin12 wlin13 wlin14
++ wlin15 wlin16 code0 code1 code2 code3 code4 cal lclk dout dvalid cal_done
++ mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 mask8 mask9 mask10 mask11
++ mask12 mask13 mask14 mask15 enrol_done key0 key1 key2 key3 key4 key5 key6
++ key7 key8 key9 key10 key11 key12 key13 key14 key15 key_valid refused vdd
++ 0 puf_ctrl_cosim
 
 * COLUMN WITH BENCH OFFSETS
 xdut vdd 0 ibias en norm skp skn wlin0 wlin1 wlin2 wlin3 wlin4 wlin5 wlin6 wlin7 wlin8 wlin9 wlin10 wlin11 wlin12 wlin13 wlin14 wlin15 wlin16 code0 code1 code2 code3 code4 cal lclk sa ga gb gr gac gbc gra grb bakpuf_harness

@@ -3,21 +3,22 @@
 
 // The Icarus shim passes 32 bits a port at most, so the outputs take three ports.
 module puf_ctrl_cosim (
-  input  wire [28:0] pins_in,    // CLK RST_N EN RD ADDR[3:0] SKEW[1:0] ENROL KEYRD MASK_IN[15:0] SA
+  input  wire [29:0] pins_in,    // CLK RST_N EN RD ADDR[3:0] SKEW[1:0] ENROL KEYRD LOCK MASK_IN[15:0] SA
   output wire [29:0] pins_out,   // NORM SKP SKN WL[15:0] WLR CODE[4:0] CAL LCLK DOUT DVALID CAL_DONE
   output wire [16:0] mask_out,   // MASK[15:0] ENROL_DONE
-  output wire [16:0] key_out     // KEY[15:0] KEY_VALID
+  output wire [17:0] key_out     // KEY[15:0] KEY_VALID REFUSED
 );
 
   puf_ctrl ctrl (
-    .CLK        (pins_in[28]),
-    .RST_N      (pins_in[27]),
-    .EN         (pins_in[26]),
-    .RD         (pins_in[25]),
-    .ADDR       (pins_in[24:21]),
-    .SKEW       (pins_in[20:19]),
-    .ENROL      (pins_in[18]),
-    .KEYRD      (pins_in[17]),
+    .CLK        (pins_in[29]),
+    .RST_N      (pins_in[28]),
+    .EN         (pins_in[27]),
+    .RD         (pins_in[26]),
+    .ADDR       (pins_in[25:22]),
+    .SKEW       (pins_in[21:20]),
+    .ENROL      (pins_in[19]),
+    .KEYRD      (pins_in[18]),
+    .LOCK       (pins_in[17]),
     .MASK_IN    (pins_in[16:1]),
     .SA         (pins_in[0]),
     .NORM       (pins_out[29]),
@@ -34,8 +35,9 @@ module puf_ctrl_cosim (
     .TRIM       (),
     .MASK       (mask_out[16:1]),
     .ENROL_DONE (mask_out[0]),
-    .KEY        (key_out[16:1]),
-    .KEY_VALID  (key_out[0])
+    .KEY        (key_out[17:2]),
+    .KEY_VALID  (key_out[1]),
+    .REFUSED    (key_out[0])
   );
 
 endmodule

@@ -69,7 +69,7 @@ ven en_source 0 pwl(0.000n {vdd})
 ren en_source en 100
 
 * CONTROLLER
-xlogic clk rst_n en rd addr0 addr1 addr2 addr3 skew0 skew1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sa norm skp skn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlr code0 code1 code2 code3 code4 cal lclk dout dvalid cal_done trim0 trim1 trim2 trim3 trim4 mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 mask8 mask9 mask10 mask11 mask12 mask13 mask14 mask15 enrol_done key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 key_valid vdd_logic 0 puf_ctrl
+xlogic clk rst_n en rd addr0 addr1 addr2 addr3 skew0 skew1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sa norm skp skn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlr code0 code1 code2 code3 code4 cal lclk dout dvalid cal_done trim0 trim1 trim2 trim3 trim4 mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 mask8 mask9 mask10 mask11 mask12 mask13 mask14 mask15 enrol_done key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 key_valid refused vdd_logic 0 puf_ctrl
 cload_NORM NORM 0 5f
 cload_SKP SKP 0 5f
 cload_SKN SKN 0 5f
@@ -139,6 +139,7 @@ cload_KEY13 KEY13 0 5f
 cload_KEY14 KEY14 0 5f
 cload_KEY15 KEY15 0 5f
 cload_KEY_VALID KEY_VALID 0 5f
+cload_REFUSED REFUSED 0 5f
 
 .control
 set num_threads=1

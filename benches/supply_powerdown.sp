@@ -35,7 +35,7 @@ vskew0 skew0 0 0
 vskew1 skew1 0 0
 
 * CONTROLLER AND OUTPUT BUFFERS
-xlogic clk rst_n en rd addr0 addr1 addr2 addr3 skew0 skew1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sa q_norm q_skp q_skn q_wl0 q_wl1 q_wl2 q_wl3 q_wl4 q_wl5 q_wl6 q_wl7 q_wl8 q_wl9 q_wl10 q_wl11 q_wl12 q_wl13 q_wl14 q_wl15 q_wlr q_code0 q_code1 q_code2 q_code3 q_code4 q_cal q_lclk q_dout q_dvalid q_cal_done q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_mask0 q_mask1 q_mask2 q_mask3 q_mask4 q_mask5 q_mask6 q_mask7 q_mask8 q_mask9 q_mask10 q_mask11 q_mask12 q_mask13 q_mask14 q_mask15 q_enrol_done q_key0 q_key1 q_key2 q_key3 q_key4 q_key5 q_key6 q_key7 q_key8 q_key9 q_key10 q_key11 q_key12 q_key13 q_key14 q_key15 q_key_valid vdd_logic 0 puf_ctrl
+xlogic clk rst_n en rd addr0 addr1 addr2 addr3 skew0 skew1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sa q_norm q_skp q_skn q_wl0 q_wl1 q_wl2 q_wl3 q_wl4 q_wl5 q_wl6 q_wl7 q_wl8 q_wl9 q_wl10 q_wl11 q_wl12 q_wl13 q_wl14 q_wl15 q_wlr q_code0 q_code1 q_code2 q_code3 q_code4 q_cal q_lclk q_dout q_dvalid q_cal_done q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_mask0 q_mask1 q_mask2 q_mask3 q_mask4 q_mask5 q_mask6 q_mask7 q_mask8 q_mask9 q_mask10 q_mask11 q_mask12 q_mask13 q_mask14 q_mask15 q_enrol_done q_key0 q_key1 q_key2 q_key3 q_key4 q_key5 q_key6 q_key7 q_key8 q_key9 q_key10 q_key11 q_key12 q_key13 q_key14 q_key15 q_key_valid q_refused vdd_logic 0 puf_ctrl
 xbuf_norm q_norm norm vdd_buffers 0 dig_buf
 xbuf_skp q_skp skp vdd_buffers 0 dig_buf
 xbuf_skn q_skn skn vdd_buffers 0 dig_buf
@@ -100,6 +100,7 @@ xbuf_key13 q_key13 key13 vdd_buffers 0 dig_buf
 xbuf_key14 q_key14 key14 vdd_buffers 0 dig_buf
 xbuf_key15 q_key15 key15 vdd_buffers 0 dig_buf
 xbuf_key_valid q_key_valid key_valid vdd_buffers 0 dig_buf
+xbuf_refused q_refused refused vdd_buffers 0 dig_buf
 
 * WHOLE CIRCUIT
 xdut vdd 0 ibias en norm skp skn wlin0 wlin1 wlin2 wlin3 wlin4 wlin5 wlin6 wlin7 wlin8 wlin9 wlin10 wlin11 wlin12 wlin13 wlin14 wlin15 wlin16 code0 code1 code2 code3 code4 cal lclk sa bakpuf_analog

@@ -196,15 +196,15 @@ def offset_expression(share):
 
 def controller(bench):
     """The controller's instance. The enrol bench feeds MASK back to MASK_IN, as the system that
-    stores the mask would, and the other benches hold the commands low."""
+    stores the mask would, and the other benches hold the commands low. LOCK is low in every bench."""
     if bench == "enrol":
-        commands = ["enrol", "keyrd"] + [f"mask{i}" for i in range(16)]
+        commands = ["enrol", "keyrd", "0"] + [f"mask{i}" for i in range(16)]
     else:
-        commands = ["0"] * 18
+        commands = ["0"] * 19
     inputs = ["clk", "rst_n", "en", "rd", "addr0", "addr1", "addr2", "addr3", "skew0", "skew1"] + commands + ["sa"]
     outputs = (["norm", "skp", "skn"] + [f"wlin{i}" for i in range(17)] + [f"code{i}" for i in range(5)]
                + ["cal", "lclk", "dout", "dvalid", "cal_done"] + [f"mask{i}" for i in range(16)]
-               + ["enrol_done"] + [f"key{i}" for i in range(16)] + ["key_valid"])
+               + ["enrol_done"] + [f"key{i}" for i in range(16)] + ["key_valid", "refused"])
     return wrapped_line("xctrl", inputs + outputs + ["vdd", "0", "puf_ctrl_cosim"])
 
 

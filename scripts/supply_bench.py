@@ -27,8 +27,8 @@ CTRL_TIGHT_CYCLES = 53         # end of the margin run at the bench's reltol, on
 PD_CYCLES = 20
 PD_AVERAGE_CYCLES = 10         # last cycles of the power-down run
 
-COMMANDS = ["enrol", "keyrd"] + [f"mask_in{i}" for i in range(16)]
-INPUTS = ["clk", "rst_n", "en", "rd", "addr0", "addr1", "addr2", "addr3", "skew0", "skew1"] + COMMANDS + ["sa"]
+TIED_LOW = ["enrol", "keyrd", "lock"] + [f"mask_in{i}" for i in range(16)]
+INPUTS = ["clk", "rst_n", "en", "rd", "addr0", "addr1", "addr2", "addr3", "skew0", "skew1"] + TIED_LOW + ["sa"]
 
 # Any of these in an ngspice log voids the run.
 FAILURE = re.compile(r"error|fatal|abort|too small|singular|no convergence|failed|cannot|can't"
@@ -62,7 +62,7 @@ def expected_nodes(deck):
     for port in ctrl_ports():
         name = port.lower()
         if name in INPUTS:
-            nodes.append("0" if name in COMMANDS else name)
+            nodes.append("0" if name in TIED_LOW else name)
         elif name == "vdd":
             nodes.append("vdd_logic")
         elif name == "vss":
