@@ -8,8 +8,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 # BENCH INPUTS
-# The testbench drives them on the falling edge or 1 ns after the rising edge.
-set bench_inputs [get_ports {RD ADDR[*] SKEW[*]}]
+# The testbench drives them on the falling edge or 1 ns after the rising edge. LOCK is tied
+# to a fuse and is timed as a request all the same.
+set bench_inputs [get_ports {RD ADDR[*] SKEW[*] ENROL KEYRD LOCK MASK_IN[*]}]
 set_input_delay -clock CLK -max 25 $bench_inputs
 set_input_delay -clock CLK -min 1 $bench_inputs
 
