@@ -282,6 +282,16 @@ Review of the plan for the column's release
      - Severity
      - Fix
      - Covered by
+   * - G4
+     - With LOCK high, KEYRD still takes MASK_IN from outside, and a dropped cell reads 0, so
+       clearing MASK_IN[i] leaves the key unchanged exactly when cell i holds 0. Whoever can
+       rewrite the stored mask learns a key bit a boot.
+     - leaks the key under LOCK
+     - The datasheet's Security section makes binding MASK_IN into the system's key
+       derivation a system requirement, so that any changed mask gives an unrelated key. The
+       controller is unchanged.
+     - logic bench case "manipulated mask under LOCK", which clears each kept cell's MASK_IN
+       bit in turn and finds KEY unchanged exactly for the cells that hold 0
    * - G5
      - A clean-clone .ci/run took 60 to 68 minutes on 8 cores, with the supply bench (27
        minutes) starting after the trim samples and ending the run, against an aim of 30.
@@ -319,3 +329,50 @@ Review of the release's first landing
        side. The 20 samples give 1.12 mV on a scratch copy with the landed netlists, and the
        kit's matching coefficients an expected sigma of 1.22 mV (1.93 mV before).
      - trim bench's 20 samples at slow_cold (trim_offset_spread); read and core_dc rows
+
+Review of the controller's requests and ports
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 14 28 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C2
+     - EN falling while CLK is high in a read's second cycle gives LCLK a falling edge at
+       once, because the latch clock's gate already holds its enable and the synchroniser's
+       first stage is cleared only after it. The latch makes a runt decision.
+     - a runt latch clock at power-down
+     - EN goes straight into the NAND that drives LCLK, so LCLK is high whenever EN is low
+       and EN makes no falling edge on it.
+     - logic bench monitor that fails when LCLK falls with EN low, and the cases "EN low with
+       CLK high in a raw read's second cycle" and "... in an enrolment read's second cycle"
+   * - C3
+     - ``make logic`` exits 0 with 79 failures when the search_polarity fault is applied.
+     - a failing testbench passes the build
+     - ``make logic`` fails unless failures and unknown_after_reset are both 0. signoff voids
+       every figure of a bench command that exits non-zero, so its logic bench runs ``make
+       logic-figures``, which prints the same figures and fails only when the simulation
+       gives none.
+     - search_polarity fault through the logic bench (``signoff sim`` of the logic bench on
+       a patched copy at 5ae2f73: logic_bench missed at 84, a value and not an error)
+   * - C4
+     - ENROL or KEYRD held as a level restarts the command when it ends: a second
+       ENROL_DONE at edge 134, and KEY_VALID high for one cycle.
+     - a held request repeats its command
+     - ENROL and KEYRD start a command only at their rising edge, found against a registered
+       copy of each pin, with the latency from the accepting edge unchanged. The core clock
+       runs while a copy differs from its pin, so the copy also follows the request's fall.
+     - logic bench cases "held ENROL" and "held KEYRD"
+   * - C5
+     - After a key read, 16 raw reads with SKEW = 00 return the key bits, because the raw
+       port has no lock.
+     - reads the key out
+     - A LOCK input, tied to the system's life-cycle fuse, refuses RD and ENROL while KEYRD is
+       still served. A refused request sets the new REFUSED output.
+     - logic bench cases "LOCK" (the raw read-out refused under LOCK, and the same reads
+       giving the key with LOCK low) and "REFUSED"

@@ -37,10 +37,17 @@ the reference pair with the same timing. A bit is 1 when side A of the cell cond
 ENROL reads every cell at +s and at -s and sets MASK to 1 where the two reads agree, then
 raises ENROL_DONE (66 cycles). The mask is helper data that the system keeps outside
 bakpuf. KEYRD takes MASK_IN, reads the kept cells in NORM and raises KEY_VALID with KEY,
-whose dropped bits are 0 (33 cycles for eight kept cells). The raw read port (RD, ADDR,
-SKEW) stays for test. A command before CAL_DONE, during another command or while EN is low
-is refused, and EN low or RST_N aborts one with no ENROL_DONE, KEY_VALID or DVALID. The core
-clock runs only while a search, command or read is pending.
+whose dropped bits are 0 (33 cycles for eight kept cells). ENROL and KEYRD start a command
+on their rising edge, so a request held high runs once, while RD is level-sensitive. The raw
+read port (RD, ADDR, SKEW) stays for test. A request before CAL_DONE, during another command
+or while EN is low is refused, and EN low or RST_N aborts a command with no ENROL_DONE,
+KEY_VALID or DVALID. The core clock runs only while a search, command or read is pending.
+
+LOCK is tied to the system's life-cycle fuse. While it is high, RD and ENROL are refused and
+only KEYRD is served, so the raw port cannot read the key out. REFUSED is set by a refused
+request and cleared by the next accepted one or a reset. Its exact rule, and the system's
+duty to bind MASK_IN into its key derivation, are in the datasheet's Requests and Security
+sections.
 
 | pin | direction | function |
 |---|---|---|
@@ -49,10 +56,12 @@ clock runs only while a search, command or read is pending.
 | CLK | in | 20 MHz |
 | RST_N | in | asynchronous assert, synchronous release |
 | EN | in | low holds the controller in reset with its clocks gated and cuts the bias |
-| ENROL | in | one-cycle pulse: enrol every cell |
+| ENROL | in | rising edge: enrol every cell |
 | MASK[15:0], ENROL_DONE | out | 1 for a kept cell, valid while ENROL_DONE is high |
-| KEYRD, MASK_IN[15:0] | in | one-cycle pulse: read the cells that MASK_IN keeps |
+| KEYRD, MASK_IN[15:0] | in | rising edge: read the cells that MASK_IN keeps |
 | KEY[15:0], KEY_VALID | out | key bits, 0 for a dropped cell, valid while KEY_VALID is high |
+| LOCK | in | high refuses RD and ENROL and still serves KEYRD (life-cycle fuse) |
+| REFUSED | out | a request was refused since the last accepted request or reset |
 | RD, ADDR[3:0], SKEW[1:0] | in | raw read of one cell for test (SKEW 00 none, 01 +s, 10 -s, 11 refused) |
 | DOUT, DVALID | out | raw read result, two cycles after the read |
 | CAL_DONE, TRIM[4:0] | out | calibration finished, code in use |
@@ -116,16 +125,18 @@ limit in the specification's terms.
 | worst bit error rate of kept cells over temperature and supply | at most 1 % | 0.020 % with the assumptions, 0 % on kit data alone | tt | model | model |
 | decision threshold, transistors against the model, 16 cells | at most 1 mV | 0.03 mV | tt | model | model and schematic |
 | correlation of cells sharing one amplifier | at most 0.05 (stretch) | 0.013 | tt | model | model |
-| controller testbench failures and unknowns after reset | 0 and 0 | 0 and 0 | none | logic | RTL in Icarus |
-| controller setup and hold slack, slow and fast Liberty corners | at least 0 ns | 5.27 and 0.262 ns; 8.28 and 0.198 ns | none | flow | routed controller |
-| controller routing violations | 0 | 0 | none | flow | routed controller |
+| controller testbench failures and unknowns after reset | 0 and 0 | 0 and 0 | none | logic, `signoff sim` at 5ae2f73 | RTL in Icarus |
+| controller setup and hold slack, slow and fast Liberty corners | at least 0 ns | 5.15 and 0.349 ns; 8.25 and 0.195 ns | none | `make flow` at 5ae2f73 | routed controller |
+| controller routing violations | 0 | 0 | none | `make flow` at 5ae2f73 | routed controller |
 | drawn core: DRC errors (KLayout and Magic), LVS | 0, match | 0, match | none | bakpuf_core | layout |
 | drawn core: sign errors of +/-3 mV reads, bench-side trim | 0 | 0 | slow_cold | core_read | extracted core |
 | drawn core: coupling of the latch clock CLKB into BLA less BLB | at most 0.02 fF (project) | -0.003 fF (0.142 and 0.146 fF) | none | core_read | extracted core |
 | controller calibration at reltol 1e-4 | CAL_DONE by cycle 49 | 49 (calibration current 17.8 uA, 18.5 uA at reltol 1e-3), run at 32c7acc | tt | `make ctrl-margin` | standard cells |
 | sigma X of the cell pair, 256 cells | (sets the skew) | 78.9 mV (model bench), 87.8 mV (`make sigma` at 32c7acc) | tt | model, `make sigma` | schematic |
 
-Four faults are planted and each was caught in that run: two DAC bits exchanged (fails the
+The controller gained LOCK, REFUSED and edge-started commands after that run, and only the
+logic, flow and enrol (tt) benches have been run on it since, as the datasheet records. Four
+faults are planted and each was caught in that run: two DAC bits exchanged (fails the
 DAC's mid-code row), the search's polarity inverted (fails the logic bench), the ladder's
 step resistors drawn twice as long (fails model_keep), and, in the drawn core, BLA run for
 130 um beside the latch's inverted clock (fails core_read with 16 of 32 reads wrong). The
@@ -192,7 +203,8 @@ failed is on the pending list.
 | `make layout` | the drawn core's GDS from `layout/puf_core.tcl`, under `build/layout` |
 | `make crossings` | each block's shortest bench at slow_cold and three crossings, by hand |
 | `make sigma` | mismatch of 256 cell pairs at tt, and the skew step that keeps 70 % of them |
-| `make logic` | the controller's self-checking Icarus testbench |
+| `make logic` | the controller's self-checking Icarus testbench; fails unless its failures and unknown outputs are 0 |
+| `make logic-figures` | the same simulation for signoff's logic bench, which prints the figures and fails only when the simulation gives none |
 | `make flow` | the controller through the stock ORFS flow for sky130hd, with its slacks at the slow and fast corners and the router's violations |
 | `make plots` | the datasheet's curves from fresh trim, model and read runs |
 | `make ctrl-margin` | the synthesised controller's calibration at reltol 1e-4, by hand (about 25 minutes); signoff fails the run after printing its figures, because the bench takes the controller from `make ctrl-spice` |

@@ -23,10 +23,12 @@ switches, word-line drivers and the synthesised controller sit beside it.
 | RD, ADDR[3:0], SKEW[1:0] | in | CMOS | raw read of one cell (SKEW 00 none, 01 +s, 10 -s, 11 refused), for test |
 | DOUT, DVALID | out | CMOS | raw read result, two cycles after the read |
 | CAL_DONE, TRIM[4:0] | out | CMOS | calibration finished, DAC code in use |
-| ENROL | in | CMOS, one-cycle pulse | enrol every cell at +s and -s |
+| ENROL | in | CMOS, rising edge | enrol every cell at +s and -s |
 | MASK[15:0], ENROL_DONE | out | CMOS | 1 for a kept cell, valid while ENROL_DONE is high |
-| KEYRD, MASK_IN[15:0] | in | CMOS, one-cycle pulse | read the cells that MASK_IN keeps |
+| KEYRD, MASK_IN[15:0] | in | CMOS, rising edge | read the cells that MASK_IN keeps |
 | KEY[15:0], KEY_VALID | out | CMOS | key bits, 0 for a dropped cell, valid while KEY_VALID is high |
+| LOCK | in | CMOS, static | high: RD and ENROL refused, KEYRD served; tied to the system's life-cycle fuse |
+| REFUSED | out | CMOS | a request was refused since the last accepted one or reset |
 
 DOUT and a key bit are 1 when side A of the cell conducts more.
 
@@ -55,9 +57,59 @@ Calibration starts when RST_N is released with EN high, or when EN rises. The co
 waits two cycles to synchronise the release and 16 cycles for the gate line (about 1.8 pF)
 to settle with the reference pair selected, then sets the DAC code from bit 4 to bit 0, each
 bit decided by three reads of the reference pair with a majority vote. The search and every
-cell read decide at the same instant, 75 ns after the bit lines are released. A command
+cell read decide at the same instant, 75 ns after the bit lines are released. A request
 (RD, ENROL or KEYRD) before CAL_DONE, during another command or while EN is low is refused,
-and EN low or RST_N aborts a command without ENROL_DONE or KEY_VALID.
+and EN low or RST_N aborts a command without ENROL_DONE or KEY_VALID. LCLK stays high while
+EN is low, and EN falling makes no falling edge on it.
+
+## Requests
+
+RD is level-sensitive. While it is high, a raw read is taken at every rising edge of CLK at
+which the read engine is free, so RD held high reads back to back, one cell every two cycles.
+ENROL and KEYRD start a command only at their rising edge, which the controller compares with
+a copy of the pin from its previous clock edge, so a request held high runs once. The
+latencies in the timing table count from the rising edge of CLK that takes the request.
+
+A request is taken after CAL_DONE while no read or command is under way. A raw read taken at
+an edge wins over a command edge at the same edge. ENROL and KEYRD rising together, or either
+rising while the other is high, start nothing.
+
+LOCK is tied by the system to its life-cycle fuse. While LOCK is high, RD and ENROL are
+refused and only KEYRD is served, so neither the raw port nor a new enrolment reads the cells
+(without LOCK, 16 raw reads in NORM after a key read return the key bits). LOCK is looked at
+when a request is taken, and a command already under way finishes.
+
+REFUSED is a register on the controller's clock. At each rising edge of CLK after the reset
+synchroniser has released, it follows the first row of this table that applies:
+
+| at the edge | REFUSED after the edge |
+|---|---|
+| ENROL or KEYRD rises and no command starts | 1 |
+| RD is high with LOCK high or with SKEW = 11 | 1 |
+| a raw read is taken or a command starts | 0 |
+| none of these | unchanged |
+
+The first row covers a command edge before CAL_DONE, during a command or in a raw read's second
+cycle, beside a raw read taken at the same edge, with the other command pin high, and ENROL
+under LOCK. RST_N low and EN low clear REFUSED at once. RD high before CAL_DONE, during a
+command or in a read's second cycle is not taken and does not set REFUSED by itself, because
+RD held high is the normal way to read back to back. A command edge made during the two
+synchroniser cycles after a reset release is judged at the first edge after them.
+
+## Security
+
+With LOCK high the key leaves bakpuf only on KEY after KEYRD, and KEYRD still takes MASK_IN
+from the helper data that the system stores outside. A dropped cell reads 0 in KEY, so
+clearing MASK_IN[i] of a kept cell leaves KEY unchanged exactly when cell i holds 0. An
+attacker who can rewrite the stored mask and see whether the system still works after a boot
+learns one key bit a boot, and the whole key in as many boots as there are kept cells.
+
+The system must therefore bind MASK_IN into its key derivation, for example by taking its
+key from a key derivation function of KEY and MASK_IN together, so that any changed mask
+gives an unrelated key. This is a requirement on the system, and bakpuf does not check it.
+The logic bench's case "manipulated mask under LOCK" shows the behaviour described here: with
+LOCK high it clears each kept cell's MASK_IN bit in turn, and KEY is unchanged exactly for the
+cells that hold 0.
 
 ## Characteristics
 
@@ -86,10 +138,10 @@ Magic extraction (capacitance only) and every other block from its schematic. Ro
 | model_ber: worst bit error rate of kept cells, -40 to 125 C, 1.62 to 1.98 V | at most 1 % | 0.020 % with the assumptions, 0 % on kit data alone | tt | model | model |
 | model_agreement: decision threshold, transistors against the model, 16 cells | at most 1 mV | 0.03 mV | tt | model and schematic | model |
 | model_correlation: cells sharing one amplifier (stretch) | at most 0.05 | 0.013 | tt | model | model |
-| logic_bench, logic_reset: testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | none | RTL in Icarus | logic |
-| logic_setup_slow, logic_hold_slow: slack at the slow Liberty corner | at least 0 ns | 5.27 ns, 0.262 ns | ss, 1.60 V, 100 C | routed controller | flow |
-| logic_setup_fast, logic_hold_fast: slack at the fast Liberty corner | at least 0 ns | 8.28 ns, 0.198 ns | ff, 1.95 V, -40 C | routed controller | flow |
-| logic_routed: violations after detailed routing | 0 | 0 | none | routed controller | flow |
+| logic_bench, logic_reset: testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | none | RTL in Icarus | logic, `signoff sim` at 5ae2f73 |
+| logic_setup_slow, logic_hold_slow: slack at the slow Liberty corner | at least 0 ns | 5.15 ns, 0.349 ns | ss, 1.60 V, 100 C | routed controller | `make flow` at 5ae2f73 |
+| logic_setup_fast, logic_hold_fast: slack at the fast Liberty corner | at least 0 ns | 8.25 ns, 0.195 ns | ff, 1.95 V, -40 C | routed controller | `make flow` at 5ae2f73 |
+| logic_routed: violations after detailed routing | 0 | 0 | none | routed controller | `make flow` at 5ae2f73 |
 | preamp_gain (project): DC gain, cell gates to bit lines, codes 0, 16, 31 | at least 5 | 6.87 | slow_cold (worst) | extracted core | core_dc |
 | preamp_gain_mismatch (project): the same at the selected cell's flip point, 20 mismatch samples | at least 5 | 5.59 (lowest sample) | slow_cold | extracted core | core_dc |
 | dac_mid_offset (project): offset at code 16 with no mismatch | at most 1.5 mV | 0.75 mV | fast_hot (worst) | extracted core | core_dc |
@@ -114,6 +166,14 @@ listed in `signoff/pending`. The decision margin at ff, 1.62 V, 125 C is 0.07 mV
 row, because the wider diode loads that keep the bit lines above 0.8 V under mismatch lower
 the gain.
 
+LOCK, REFUSED and the edge-started commands were added to the controller at 81ed2db, after
+the run at 7e9a0a0. The logic and flow rows and the controller's cell count come from runs at
+5ae2f73, where the flow also times ENROL, KEYRD, LOCK and MASK_IN as inputs. The enrol bench was run again at tt at the same commit, with LOCK tied low in the new
+wrapper (`signoff sim signoff/bakpuf.toml enrol --corner tt`), and gave 0 mask errors, 0 key
+errors, 8 of 16 cells kept, ENROL_DONE after 66 cycles and KEY_VALID after 33. The supply,
+read and cal benches have not been run since. Their decks changed only by the new pins, but
+the supply figures simulate the synthesised controller, which grew from 286 to 300 cells.
+
 The controller's share of supply_read comes from its stand-alone run at reltol 1e-3, because
 at the sign-off tolerance of 1e-4 its 76 cycles outlast signoff's time-out for a bench. At
 1e-4 (`make ctrl-margin`) its calibration current is 17.8 uA against 18.5 uA at 1e-3, so the
@@ -130,7 +190,7 @@ Other figures of the same run:
 | noise at the gates, preamplifier and latch (the latch's share an estimate from .noise) | 2.13 mV rms at worst | tt | schematic (model bench) |
 | DAC LSB at the cell gates, 20 samples | 0.92 to 1.23 mV | slow_cold | schematic (trim) |
 | controller current while reading, idle, in calibration | 17.6 uA, 1.54 uA, 18.5 uA (reltol 1e-3) | tt | controller as standard cells (supply) |
-| synthesised controller | 286 sky130_fd_sc_hd cells, 5 of them dlclkp_1 | | Yosys (`make ctrl-spice`) |
+| synthesised controller | 300 sky130_fd_sc_hd cells, 5 of them dlclkp_1 | | Yosys (`make ctrl-spice` at 5ae2f73) |
 | drawn core | 10471 um2, all extracted capacitance on BLA and BLB 96.6 and 98.2 fF | | layout (core_read at slow_cold) |
 
 The model's assumptions are sigma(dbeta/beta) = 9.2 % (an n-channel A_beta of 2.3 %um from

@@ -386,3 +386,15 @@ Each failure met while building the column, with its cause and the fix that was 
   grew to 34 um, so an n-tap strip across it between the middle rows keeps LU.3, and the
   planted layout fault's route runs 1.6 um lower, under the latch, which moved down by the
   taller diode rows (at the old height it shorted BLA to VSS).
+
+## A failing logic bench gave signoff no figures
+
+- Symptom: once `make logic` failed on a failing testbench, `signoff sim` of the logic bench on
+  a copy with the search_polarity fault applied reported logic_bench and logic_reset as not
+  measured ("the command of bench logic exited with 2"), although the testbench had printed
+  failures = 79.
+- Cause: signoff voids every figure of a bench command that exits non-zero, so the planted
+  fault would have shown as an error and not as a missed row.
+- Fix: the bench runs `make logic-figures`, which prints the same figures and fails only when
+  vvp fails or a figure is missing. A patched copy at 3847a63 then gave logic_bench missed at
+  79 and logic_reset met at 0, and `make logic` still fails on it.
