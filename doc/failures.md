@@ -404,3 +404,15 @@ Each failure met while building the column, with its cause and the fix that was 
   earlier figure.
 - Fix: none needed. The CAL sink is one unit on IDB, half a code step by construction, and
   the search's rounding error from it is under 0.1 mV in the eight samples.
+
+## A failing logic bench gave signoff no figures
+
+- Symptom: once `make logic` failed on a failing testbench, `signoff sim` of the logic bench on
+  a copy with the search_polarity fault applied reported logic_bench and logic_reset as not
+  measured ("the command of bench logic exited with 2"), although the testbench had printed
+  failures = 79.
+- Cause: signoff voids every figure of a bench command that exits non-zero, so the planted
+  fault would have shown as an error and not as a missed row.
+- Fix: the bench runs `make logic-figures`, which prints the same figures and fails only when
+  vvp fails or a figure is missing. A patched copy at 3847a63 then gave logic_bench missed at
+  79 and logic_reset met at 0, and `make logic` still fails on it.
