@@ -18,8 +18,10 @@ module puf_ctrl (
   output logic        SKN,
   output logic [15:0] WL,
   output logic        WLR,
+  output logic        WLX,
   output logic [4:0]  CODE,
   output logic        CAL,
+  output logic        END,
   output logic        LCLK,
   output logic        DOUT,
   output logic        DVALID,
@@ -29,17 +31,19 @@ module puf_ctrl (
   output logic        ENROL_DONE,
   output logic [15:0] KEY,
   output logic        KEY_VALID,
-  output logic        REFUSED
+  output logic        REFUSED,
+  output logic        CAL_FAIL
 );
 
   localparam int SETTLE_CYCLES = 16;
-  localparam int READS_PER_BIT = 3;
+  localparam int VOTED_BITS    = 2;    // low bits decided by three reads, the rest by one
 
-  typedef enum logic [1:0] {
-    START  = 2'd0,
-    SETTLE = 2'd1,
-    SEARCH = 2'd2,
-    DONE   = 2'd3
+  typedef enum logic [2:0] {
+    START  = 3'd0,
+    SETTLE = 3'd1,
+    SEARCH = 3'd2,
+    CHECK  = 3'd3,
+    DONE   = 3'd4
   } phase_t;
 
   // INPUT CLOCK GATE
@@ -73,6 +77,8 @@ module puf_ctrl (
   logic [3:0]  count;         // settling cycles, then read steps of one bit
   logic [2:0]  bit_index;
   logic [2:0]  ones;          // reads of 1 for the bit under test
+  logic        exchanged;     // second search, reference pair read exchanged
+  logic [4:0]  straight_code; // result of the first search
   logic        cal_read;      // latch evaluates in this cycle for the search
   logic        read_first;    // first cycle of a cell read, latch in reset
   logic        user_read;     // latch evaluates in this cycle for a cell read
@@ -102,14 +108,20 @@ module puf_ctrl (
   logic [3:0] read_cell;
   logic [1:0] read_skew;
   logic [2:0] vote;
+  logic       voted;
+  logic [3:0] last_count;
+  logic       majority;
+  logic [4:0] decided_code;
+  logic [5:0] code_sum;
+  logic       at_end;
 
   assign enrol_rise = ENROL && !enrol_last;
   assign keyrd_rise = KEYRD && !keyrd_last;
-  assign ready      = CAL_DONE && !read_first && !busy;
+  assign ready      = CAL_DONE && !CAL_FAIL && !read_first && !busy;
 
   assign accept  = RD && ready && (SKEW != 2'b11) && !LOCK;
   assign command = ready && !accept && ((enrol_rise && !KEYRD && !LOCK) || (keyrd_rise && !ENROL));
-  assign refuse  = (RD && (LOCK || SKEW == 2'b11)) || ((enrol_rise || keyrd_rise) && !command);
+  assign refuse  = (RD && (LOCK || CAL_FAIL || SKEW == 2'b11)) || ((enrol_rise || keyrd_rise) && !command);
 
   // Enrolment reads follow each other every two cycles. A key read waits for each result,
   // which is shifted into KEY, before it looks at the next cell's bit in KEY[0].
@@ -121,7 +133,22 @@ module puf_ctrl (
   assign read_cell   = busy ? cell_index[3:0] : ADDR;
   assign read_skew   = busy ? (enrolling ? {minus, !minus} : 2'b00) : SKEW;
 
-  assign vote = ones + {2'b00, SA};
+  // SEARCH ARITHMETIC
+  // The two codes are added in six bits. Their mean is the sum shifted right, rounded up, with
+  // CAL as its half LSB, so an odd sum falls exactly half-way through CAL's unit.
+  assign vote           = ones + {2'b00, SA};
+  assign voted          = (phase == CHECK) || (bit_index < 3'(VOTED_BITS));
+  assign last_count     = voted ? 4'd5 : 4'd1;
+  assign majority       = voted ? (vote >= 3'd2) : (vote >= 3'd1);
+  assign code_sum       = {1'b0, straight_code} + {1'b0, decided_code};
+  assign at_end         = (code_sum == 6'd0) || (code_sum == 6'd62);
+
+  always_comb begin
+    decided_code = CODE;
+    // SA = 1 means side A carries too much, so a majority of 1 clears the bit.
+    if (majority)
+      decided_code[bit_index] = 1'b0;
+  end
 
   // CORE CLOCK GATE
   // The core clock runs only while a search, a command or a read is pending, RD is high, or
@@ -139,15 +166,20 @@ module puf_ctrl (
   // SEARCH
   always_ff @(posedge core_clk or negedge async_reset_n) begin
     if (!async_reset_n) begin
-      phase     <= START;
-      count     <= '0;
-      bit_index <= 3'd4;
-      ones      <= '0;
-      cal_read  <= 1'b0;
-      CODE      <= '0;
-      WLR       <= 1'b0;
-      CAL       <= 1'b0;
-      CAL_DONE  <= 1'b0;
+      phase         <= START;
+      count         <= '0;
+      bit_index     <= 3'd4;
+      ones          <= '0;
+      cal_read      <= 1'b0;
+      exchanged     <= 1'b0;
+      straight_code <= '0;
+      CODE          <= '0;
+      WLR           <= 1'b0;
+      WLX           <= 1'b0;
+      CAL           <= 1'b0;
+      END           <= 1'b0;
+      CAL_DONE      <= 1'b0;
+      CAL_FAIL      <= 1'b0;
     end else begin
       case (phase)
         START: begin
@@ -161,33 +193,65 @@ module puf_ctrl (
         SETTLE: begin
           count <= count + 4'd1;
           if (count == 4'(SETTLE_CYCLES - 1)) begin
-            phase           <= SEARCH;
-            count           <= '0;
-            bit_index       <= 3'd4;
-            ones            <= '0;
-            CODE[3'd4]      <= 1'b1;
+            phase     <= SEARCH;
+            count     <= '0;
+            bit_index <= 3'd4;
+            ones      <= '0;
           end
         end
 
         SEARCH: begin
           // A search read takes two cycles, as a cell read does, so both decide 75 ns after
           // the bit lines are released: an idle cycle (even count) and a read cycle (odd).
-          if (count == 4'(2 * READS_PER_BIT - 1)) begin
-            // SA = 1 means side A carries too much, so a majority of 1 clears the bit.
-            if (vote >= 3'(READS_PER_BIT / 2 + 1))
-              CODE[bit_index] <= 1'b0;
+          if (count == last_count) begin
+            CODE     <= decided_code;
             count    <= '0;
             ones     <= '0;
             cal_read <= 1'b0;
-            if (bit_index == 3'd0) begin
-              phase    <= DONE;
-              WLR      <= 1'b0;
-              CAL      <= 1'b0;
-              CAL_DONE <= 1'b1;
-            end else begin
+            if (bit_index != 3'd0) begin
               bit_index           <= bit_index - 3'd1;
               CODE[bit_index - 1] <= 1'b1;
+            end else if (!exchanged) begin
+              // The exchanged search starts at once. The bit lines settle in its first read's
+              // idle cycle, as they do for a cell read.
+              exchanged     <= 1'b1;
+              straight_code <= decided_code;
+              bit_index     <= 3'd4;
+              CODE          <= 5'b10000;
+              WLR           <= 1'b0;
+              WLX           <= 1'b1;
+            end else begin
+              CODE <= 5'((code_sum + 6'd1) >> 1);
+              CAL  <= code_sum[0];
+              if (at_end) begin
+                phase <= CHECK;
+                END   <= 1'b1;
+              end else begin
+                phase    <= DONE;
+                WLX      <= 1'b0;
+                CAL_DONE <= 1'b1;
+              end
             end
+          end else begin
+            count    <= count + 4'd1;
+            cal_read <= ~count[0];
+            if (count[0])
+              ones <= vote;
+          end
+        end
+
+        CHECK: begin
+          // END moves the trim one LSB past the end in use. A majority that still reads the
+          // wrong way (0 at code 31, 1 at code 0) leaves an offset outside the trim range.
+          if (count == last_count) begin
+            phase    <= DONE;
+            count    <= '0;
+            ones     <= '0;
+            cal_read <= 1'b0;
+            WLX      <= 1'b0;
+            END      <= 1'b0;
+            CAL_DONE <= 1'b1;
+            CAL_FAIL <= majority != CODE[4];
           end else begin
             count    <= count + 4'd1;
             cal_read <= ~count[0];

@@ -6,7 +6,11 @@ module puf_ctrl_tb;
   localparam real PERIOD_NS   = 50.0;
   localparam real LSB_MV      = 1.0;    // one code step at the cell gates
   localparam real SKEW_MV     = 30.0;
-  localparam int  CAL_LIMIT   = 49;
+  localparam int  CAL_LIMIT   = 64;
+  localparam int  CAL_CYCLES  = 55;    // release to CAL_DONE
+  localparam int  END_CYCLES  = 61;    // the same with the end check
+  localparam int  SWITCH_CYCLE = 37;   // release to the exchanged search
+  localparam real NOISY_MV    = 1.0;   // residual allowed with noise
   localparam int  ENROL_CYCLES = 66;   // accepting edge to ENROL_DONE
 
   // DUT PORTS
@@ -17,7 +21,7 @@ module puf_ctrl_tb;
   logic [3:0]  addr;
   logic [1:0]  skew;
   logic        sa;
-  logic        norm, skp, skn, wlr, cal, lclk, dout, dvalid, cal_done;
+  logic        norm, skp, skn, wlr, wlx, cal, end_sink, lclk, dout, dvalid, cal_done, cal_fail;
   logic [15:0] wl;
   logic [4:0]  code, trim;
   logic        enrol, keyrd, lock, enrol_done, key_valid, refused;
@@ -26,16 +30,17 @@ module puf_ctrl_tb;
   puf_ctrl dut (
     .CLK(clk), .RST_N(rst_n), .EN(en), .RD(rd), .ADDR(addr), .SKEW(skew), .ENROL(enrol),
     .KEYRD(keyrd), .LOCK(lock), .MASK_IN(mask_in), .SA(sa),
-    .NORM(norm), .SKP(skp), .SKN(skn), .WL(wl), .WLR(wlr), .CODE(code), .CAL(cal),
-    .LCLK(lclk), .DOUT(dout), .DVALID(dvalid), .CAL_DONE(cal_done), .TRIM(trim),
-    .MASK(mask), .ENROL_DONE(enrol_done), .KEY(key), .KEY_VALID(key_valid), .REFUSED(refused)
+    .NORM(norm), .SKP(skp), .SKN(skn), .WL(wl), .WLR(wlr), .WLX(wlx), .CODE(code), .CAL(cal),
+    .END(end_sink), .LCLK(lclk), .DOUT(dout), .DVALID(dvalid), .CAL_DONE(cal_done), .TRIM(trim),
+    .MASK(mask), .ENROL_DONE(enrol_done), .KEY(key), .KEY_VALID(key_valid), .REFUSED(refused),
+    .CAL_FAIL(cal_fail)
   );
 
   always #(PERIOD_NS / 2) clk = ~clk;
 
   // COLUMN AND AMPLIFIER MODEL
   real cell_mv [16];
-  real ref_mv;              // reference pair offset
+  real ref_mv;              // reference pair offset, read straight
   real amp_mv;              // amplifier offset before trim
   real noise_mv;            // rms noise of one decision
   int  noise_seed;
@@ -45,12 +50,15 @@ module puf_ctrl_tb;
 
   // EVALUATION LOG
   int  log_count = 0;
-  int  log_cell [0:255];    // -1 for the reference pair
+  int  log_cell [0:255];    // -1 for the reference pair straight, -2 exchanged
   int  log_skew [0:255];    // 0 NORM, 1 SKP, 2 SKN
   int  log_time [0:255];
 
-  function automatic real dac_mv(input logic [4:0] value, input logic cal_on);
+  // END takes the trim one LSB past the end that CODE4 points to.
+  function automatic real dac_mv(input logic [4:0] value, input logic cal_on, input logic end_on);
     dac_mv = (real'(value) - 15.5) * LSB_MV - (cal_on ? 0.5 * LSB_MV : 0.0);
+    if (end_on)
+      dac_mv = dac_mv + (value[4] ? LSB_MV : -LSB_MV);
   endfunction
 
   function automatic real skew_of(input logic [1:0] value);
@@ -61,12 +69,44 @@ module puf_ctrl_tb;
     endcase
   endfunction
 
-  function automatic int ideal_code(input real offset_mv);
-    real target;
-    target = 15.5 - offset_mv / LSB_MV;
-    if (target < 0.0) ideal_code = 0;
-    else if (target > 31.0) ideal_code = 31;
-    else ideal_code = $rtoi(target + 0.5);
+  // SEARCH MODEL
+  // One noise-free search with CAL high, summed as the latch model sums, so a case on a code
+  // boundary rounds the same way in both.
+  function automatic int model_search(input real reference);
+    int  bit_index, trial;
+    real total;
+    model_search = 0;
+    for (bit_index = 4; bit_index >= 0; bit_index--) begin
+      trial = model_search | (1 << bit_index);
+      total = reference;
+      total = total + amp_mv + 0.0 + dac_mv(5'(trial), 1'b1, 1'b0);
+      if (!(total > 0.0))
+        model_search = trial;
+    end
+  endfunction
+
+  function automatic int model_sum();
+    model_sum = model_search(ref_mv) + model_search(-ref_mv);
+  endfunction
+
+  function automatic bit model_at_end();
+    model_at_end = model_sum() == 0 || model_sum() == 62;
+  endfunction
+
+  // Both searches inside the range, where the mean nulls the amplifier to half an LSB.
+  function automatic bit model_in_range();
+    model_in_range = amp_mv + ref_mv > -16.0 && amp_mv + ref_mv < 16.0
+                     && amp_mv - ref_mv > -16.0 && amp_mv - ref_mv < 16.0;
+  endfunction
+
+  // The end check's majority without noise: 1 when it still reads the wrong way.
+  function automatic bit model_fail();
+    logic [4:0] end_code;
+    real total;
+    end_code = model_sum() == 0 ? 5'd0 : 5'd31;
+    total = -ref_mv;
+    total = total + amp_mv + 0.0 + dac_mv(end_code, 1'b0, 1'b1);
+    model_fail = model_at_end() && ((total > 0.0) != end_code[4]);
   endfunction
 
   task automatic fail(input string message);
@@ -81,13 +121,15 @@ module puf_ctrl_tb;
     real gate_mv, total_mv;
     int  lines;
     evaluations++;
-    lines = $countones(wl) + (wlr ? 1 : 0);
+    lines = $countones(wl) + (wlr ? 1 : 0) + (wlx ? 1 : 0);
     if (lines != 1)
       fail($sformatf("latch evaluated with %0d word lines on", lines));
     if ((norm + skp + skn) != 1)
       fail($sformatf("latch evaluated with mux selects %b%b%b", norm, skp, skn));
+    if (end_sink && !wlx)
+      fail("latch evaluated with END high and the pair not exchanged");
     if (log_count < 256) begin
-      log_cell[log_count] = wlr ? -1 : $clog2(wl);
+      log_cell[log_count] = wlr ? -1 : (wlx ? -2 : $clog2(wl));
       log_skew[log_count] = skp ? 1 : (skn ? 2 : 0);
       log_time[log_count] = $time;
     end
@@ -95,20 +137,26 @@ module puf_ctrl_tb;
     gate_mv = norm ? 0.0 : (skp ? SKEW_MV : -SKEW_MV);
     if (wlr)
       total_mv = ref_mv;
+    else if (wlx)
+      total_mv = -ref_mv;
     else
       total_mv = cell_mv[$clog2(wl)];
-    total_mv = total_mv + amp_mv + gate_mv + dac_mv(code, cal);
+    total_mv = total_mv + amp_mv + gate_mv + dac_mv(code, cal, end_sink);
     if (noise_mv > 0.0)
       total_mv = total_mv + noise_mv * real'($dist_normal(noise_seed, 0, 1000)) / 1000.0;
     #3 sa = (total_mv > 0.0);
   end
 
   // PROTOCOL MONITORS
-  always @(wl or wlr) begin
+  always @(wl or wlr or wlx) begin
     #0;
-    if (($countones(wl) + (wlr ? 1 : 0)) > 1)
-      fail($sformatf("word lines %b and reference %b on together", wl, wlr));
+    if (($countones(wl) + (wlr ? 1 : 0) + (wlx ? 1 : 0)) > 1)
+      fail($sformatf("word lines %b and reference selects %b%b on together", wl, wlr, wlx));
   end
+
+  always @(end_sink or code)
+    if (end_sink === 1'b1 && code !== 5'd0 && code !== 5'd31)
+      fail($sformatf("END high at code %0d", code));
 
   always @(trim or code)
     if (trim !== code) fail("TRIM differs from CODE");
@@ -126,12 +174,12 @@ module puf_ctrl_tb;
 
   always @(clk) begin
     #1;
-    if (reset_seen && ^{norm, skp, skn, wl, wlr, code, cal, lclk, dout, dvalid, cal_done, trim,
-                        mask, enrol_done, key, key_valid, refused} === 1'bx) begin
+    if (reset_seen && ^{norm, skp, skn, wl, wlr, wlx, code, cal, end_sink, lclk, dout, dvalid,
+                        cal_done, trim, mask, enrol_done, key, key_valid, refused, cal_fail} === 1'bx) begin
       unknown_after_reset++;
-      $display("UNKNOWN at %0t ns: outputs %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b", $time,
-               norm, skp, skn, wl, wlr, code, cal, lclk, dout, dvalid, cal_done, mask, enrol_done,
-               key, key_valid, refused);
+      $display("UNKNOWN at %0t ns: outputs %b %b %b %b %b%b %b %b %b %b %b %b %b %b %b %b %b %b %b", $time,
+               norm, skp, skn, wl, wlr, wlx, code, cal, end_sink, lclk, dout, dvalid, cal_done, mask,
+               enrol_done, key, key_valid, refused, cal_fail);
     end
   end
 
@@ -160,10 +208,12 @@ module puf_ctrl_tb;
   endtask
 
   task automatic check_powered_down(input string where);
-    if (wl !== 16'd0 || wlr !== 1'b0 || norm !== 1'b0 || skp !== 1'b0 || skn !== 1'b0)
+    if (wl !== 16'd0 || wlr !== 1'b0 || wlx !== 1'b0 || norm !== 1'b0 || skp !== 1'b0 || skn !== 1'b0)
       fail($sformatf("%s: word line or mux select on while held in reset", where));
-    if (cal_done !== 1'b0 || cal !== 1'b0 || dvalid !== 1'b0)
-      fail($sformatf("%s: CAL_DONE, CAL or DVALID set while held in reset", where));
+    if (cal_done !== 1'b0 || cal !== 1'b0 || end_sink !== 1'b0 || dvalid !== 1'b0)
+      fail($sformatf("%s: CAL_DONE, CAL, END or DVALID set while held in reset", where));
+    if (cal_fail !== 1'b0)
+      fail($sformatf("%s: CAL_FAIL set while held in reset", where));
     if (enrol_done !== 1'b0 || key_valid !== 1'b0 || mask !== 16'd0 || key !== 16'd0)
       fail($sformatf("%s: ENROL_DONE, KEY_VALID, MASK or KEY set while held in reset", where));
     if (refused !== 1'b0)
@@ -172,43 +222,96 @@ module puf_ctrl_tb;
       fail($sformatf("%s: LCLK not held high while held in reset", where));
   endtask
 
-  // Counts rising edges from the start until CAL_DONE, checking WLR, CAL and NORM on the way.
+  // Counts rising edges from the start until CAL_DONE. Once the settle has begun exactly one
+  // reference select is high, WLR first and then WLX, with CAL high through both searches and
+  // low only while END is high for the end check.
+  int cal_switch;           // cycle at which WLX rose
+  int cal_end_cycles;       // cycles with END high
+  int cal_evaluations;      // latch decisions up to CAL_DONE
+
   task automatic wait_calibration(input string where, output int cycles);
-    cycles = 0;
+    int evaluations_before;
+    evaluations_before = evaluations;
+    cycles             = 0;
+    cal_switch         = 0;
+    cal_end_cycles     = 0;
     while (cal_done !== 1'b1 && cycles < 80) begin
       @(posedge clk);
       cycles++;
       #1;
+      if (cal_switch == 0 && wlx === 1'b1)
+        cal_switch = cycles;
+      if (end_sink === 1'b1 && cal_done !== 1'b1)
+        cal_end_cycles++;
+      if ((wlr === 1'b1 || wlx === 1'b1) && cal_done !== 1'b1) begin
+        if (wlr + wlx !== 1)
+          fail($sformatf("%s: reference selects %b%b in the search (cycle %0d)", where, wlr, wlx, cycles));
+        if (wlr === 1'b1 && cal_switch != 0)
+          fail($sformatf("%s: WLR high again after WLX (cycle %0d)", where, cycles));
+        if (end_sink === 1'b1 ? (cal !== 1'b0 || wlx !== 1'b1) : cal !== 1'b1)
+          fail($sformatf("%s: CAL %b with END %b and WLX %b (cycle %0d)", where, cal, end_sink, wlx, cycles));
+      end
       if (cycles >= 4 && cal_done !== 1'b1) begin
-        if (wlr !== 1'b1 || cal !== 1'b1 || norm !== 1'b1)
-          fail($sformatf("%s: WLR, CAL or NORM low during the search (cycle %0d)", where, cycles));
+        if (wlr !== 1'b1 && wlx !== 1'b1)
+          fail($sformatf("%s: no reference select in the search (cycle %0d)", where, cycles));
+        if (norm !== 1'b1)
+          fail($sformatf("%s: NORM low during the search (cycle %0d)", where, cycles));
         if (wl !== 16'd0)
           fail($sformatf("%s: cell word line on during the search", where));
         if (dvalid !== 1'b0)
           fail($sformatf("%s: DVALID during the search", where));
       end
     end
+    cal_evaluations = evaluations - evaluations_before;
     if (cycles > CAL_LIMIT)
       fail($sformatf("%s: CAL_DONE after %0d cycles", where, cycles));
     #1;
-    if (wlr !== 1'b0 || cal !== 1'b0)
-      fail($sformatf("%s: WLR or CAL still on after CAL_DONE", where));
+    if (wlr !== 1'b0 || wlx !== 1'b0 || end_sink !== 1'b0)
+      fail($sformatf("%s: WLR, WLX or END still on after CAL_DONE", where));
   endtask
 
+  // Cycle count, switch and reads of a calibration watched from its release: nine reads a
+  // search, and three more with END high for the end check.
+  int cycles_seen [2] = '{0, 0};
+
+  task automatic check_sequence(input string where, input int cycles);
+    bit checked;
+    checked = cal_end_cycles != 0;
+    if (cycles != (checked ? END_CYCLES : CAL_CYCLES))
+      fail($sformatf("%s: CAL_DONE after %0d cycles", where, cycles));
+    if (cal_switch != SWITCH_CYCLE)
+      fail($sformatf("%s: WLX rose at cycle %0d, %0d expected", where, cal_switch, SWITCH_CYCLE));
+    if (cal_end_cycles != (checked ? END_CYCLES - CAL_CYCLES : 0))
+      fail($sformatf("%s: END high for %0d cycles", where, cal_end_cycles));
+    if (cal_evaluations != (checked ? 21 : 18))
+      fail($sformatf("%s: %0d latch decisions in the calibration", where, cal_evaluations));
+    if (cycles_seen[checked] == 0)
+      cycles_seen[checked] = cycles;
+  endtask
+
+  // Noise-free, code and CAL must be the model's mean exactly, and inside the range they must
+  // null the amplifier's offset alone to half an LSB. With noise only the residual is bounded.
   task automatic check_code(input string where, input bit noisy);
-    int  ideal;
+    int  sum;
     real residual;
-    ideal    = ideal_code(amp_mv + ref_mv);
-    residual = amp_mv + ref_mv + dac_mv(code, 1'b0);
+    sum      = model_sum();
+    residual = amp_mv + dac_mv(code, cal, 1'b0);
     if (noisy) begin
-      if (int'(code) - ideal > 1 || ideal - int'(code) > 1)
-        fail($sformatf("%s: code %0d, ideal %0d", where, code, ideal));
-    end else if (ideal > 0 && ideal < 31) begin
-      if (residual > 0.5 * LSB_MV + 1e-9 || residual < -0.5 * LSB_MV - 1e-9)
-        fail($sformatf("%s: code %0d leaves %f mV, ideal %0d", where, code, residual, ideal));
-    end else if (int'(code) != ideal) begin
-      fail($sformatf("%s: code %0d at the end of the range, ideal %0d", where, code, ideal));
+      if (residual > NOISY_MV || residual < -NOISY_MV)
+        fail($sformatf("%s: code %0d CAL %b leaves %f mV with noise", where, code, cal, residual));
+      if (cal_fail !== 1'b0)
+        fail($sformatf("%s: CAL_FAIL set with noise inside the range", where));
+      return;
     end
+    if (code !== 5'((sum + 1) / 2) || cal !== 1'(sum % 2))
+      fail($sformatf("%s: code %0d CAL %b, the mean of %0d and %0d is %0d", where, code, cal,
+                     model_search(ref_mv), model_search(-ref_mv), sum));
+    if (model_in_range() && (residual > 0.5 * LSB_MV + 1e-9 || residual < -0.5 * LSB_MV - 1e-9))
+      fail($sformatf("%s: code %0d CAL %b leaves %f mV", where, code, cal, residual));
+    if (model_at_end() != (cal_end_cycles != 0))
+      fail($sformatf("%s: end check %0s for a sum of %0d", where, cal_end_cycles != 0 ? "made" : "missed", sum));
+    if (cal_fail !== model_fail())
+      fail($sformatf("%s: CAL_FAIL %b, %b expected", where, cal_fail, model_fail()));
   endtask
 
   task automatic reset_and_calibrate(input string where, input bit noisy);
@@ -220,6 +323,7 @@ module puf_ctrl_tb;
     check_powered_down(where);
     rst_n = 1'b1;
     wait_calibration(where, cycles);
+    check_sequence(where, cycles);
     check_code(where, noisy);
   endtask
 
@@ -255,7 +359,7 @@ module puf_ctrl_tb;
       #1;
       // result of the previous request, two edges after it was taken
       if (pending) begin
-        expect_dout = (cell_mv[pending_addr] + amp_mv + skew_of(skew_value) + dac_mv(code, 1'b0)) > 0.0;
+        expect_dout = (cell_mv[pending_addr] + amp_mv + skew_of(skew_value) + dac_mv(code, cal, 1'b0)) > 0.0;
         if (dvalid !== 1'b1)
           fail($sformatf("%s: no DVALID for cell %0d", where, pending_addr));
         else if (dout !== expect_dout)
@@ -273,7 +377,7 @@ module puf_ctrl_tb;
         fail($sformatf("%s: REFUSED not set by SKEW = 11", where));
       if (pending) begin
         pending_addr = addr;
-        if (wl !== (16'd1 << addr) || wlr !== 1'b0)
+        if (wl !== (16'd1 << addr) || wlr !== 1'b0 || wlx !== 1'b0)
           fail($sformatf("%s: word lines %b for cell %0d", where, wl, addr));
         if (norm !== (skew == 2'b00) || skp !== (skew == 2'b01) || skn !== (skew == 2'b10))
           fail($sformatf("%s: mux selects %b%b%b for skew %b", where, norm, skp, skn, skew));
@@ -319,7 +423,8 @@ module puf_ctrl_tb;
   // Requests issued before CAL_DONE must be refused.
   task automatic reads_during_calibration(input string where);
     int cycles;
-    cycles = 0;
+    cycles         = 0;
+    cal_end_cycles = 0;
     @(negedge clk);
     rst_n = 1'b0;
     idle_inputs();
@@ -331,6 +436,8 @@ module puf_ctrl_tb;
       @(negedge clk);
       addr = 4'(cycles);
       cycles++;
+      if (end_sink === 1'b1)
+        cal_end_cycles++;
       if (wl !== 16'd0)
         fail($sformatf("%s: word line %b on before CAL_DONE", where, wl));
       if (dvalid !== 1'b0)
@@ -365,6 +472,7 @@ module puf_ctrl_tb;
       fail($sformatf("%s: latch clocked while EN was low", where));
     en = 1'b1;
     wait_calibration(where, cycles);
+    check_sequence(where, cycles);
     check_code(where, 1'b0);
   endtask
 
@@ -386,6 +494,7 @@ module puf_ctrl_tb;
     #3;
     hold_reset(use_enable, 1'b0);
     wait_calibration(where, cycles);
+    check_sequence(where, cycles);
     check_code(where, 1'b0);
   endtask
 
@@ -402,7 +511,7 @@ module puf_ctrl_tb;
 
   // ENROLMENT AND KEY MODEL
   function automatic bit read_bit(input int index, input real gate_mv);
-    read_bit = (cell_mv[index] + amp_mv + gate_mv + dac_mv(code, 1'b0)) > 0.0;
+    read_bit = (cell_mv[index] + amp_mv + gate_mv + dac_mv(code, cal, 1'b0)) > 0.0;
   endfunction
 
   function automatic logic [15:0] expected_mask();
@@ -469,8 +578,8 @@ module puf_ctrl_tb;
         fail($sformatf("%s: done flag unknown", where));
       if (dvalid !== 1'b0)
         fail($sformatf("%s: DVALID during a command", where));
-      if (wlr !== 1'b0)
-        fail($sformatf("%s: reference word line on during a command", where));
+      if (wlr !== 1'b0 || wlx !== 1'b0)
+        fail($sformatf("%s: reference select on during a command", where));
     end
     if (!done)
       fail($sformatf("%s: no %s after %0d cycles", where, enrolment ? "ENROL_DONE" : "KEY_VALID", cycles));
@@ -624,6 +733,7 @@ module puf_ctrl_tb;
     idle_inputs();
     en = 1'b1;
     wait_calibration(where, cycles);
+    check_sequence(where, cycles);
     check_refused(where, 1'b0, 1'b0);
   endtask
 
@@ -739,6 +849,7 @@ module puf_ctrl_tb;
     #3;
     hold_reset(use_enable, 1'b0);
     wait_calibration(where, cycles);
+    check_sequence(where, cycles);
     check_code(where, 1'b0);
     check_refused(where, 1'b0, 1'b0);
   endtask
@@ -774,6 +885,10 @@ module puf_ctrl_tb;
     if (evaluations != evaluations_before)
       fail($sformatf("%s: latch clocked while held in reset", where));
     wait_calibration(where, cycles);
+    // EN rising with CLK high gives clk_run an edge at the release, which the synchroniser may
+    // take, so the count is exact only for a release with CLK low.
+    if (rise_clock_low)
+      check_sequence(where, cycles);
     check_code(where, 1'b0);
     check_refused(where, 1'b0, 1'b0);
   endtask
@@ -816,6 +931,7 @@ module puf_ctrl_tb;
     #5;
     en = 1'b1;
     wait_calibration(where, cycles);
+    check_sequence(where, cycles);
     check_code(where, 1'b0);
     check_refused(where, 1'b0, 1'b0);
   endtask
@@ -1080,13 +1196,64 @@ module puf_ctrl_tb;
     @(negedge clk);
     en = 1'b1;
     wait_calibration(where, cycles);
+    check_sequence(where, cycles);
     check_code(where, 1'b0);
     expect_refused({where, ", after calibration"}, 1'b0);
   endtask
 
+  // OFFSET BEYOND THE TRIM RANGE
+  // CAL_FAIL rises with CAL_DONE, and a raw read, ENROL and KEYRD, each after its own reset,
+  // set REFUSED and start nothing. CAL_FAIL clears with RST_N and with EN low.
+  task automatic out_of_range(input string where);
+    int   k, start, cycles;
+    logic value, valid;
+    string step;
+    for (k = 0; k < 3; k++) begin
+      step = $sformatf("%s, %s", where, k == 0 ? "RD" : (k == 1 ? "ENROL" : "KEYRD"));
+      reset_and_calibrate(step, 1'b0);
+      if (cal_fail !== 1'b1 || cal_done !== 1'b1)
+        fail($sformatf("%s: CAL_FAIL %b CAL_DONE %b", step, cal_fail, cal_done));
+      log_count = 0;
+      case (k)
+        0: begin
+          raw_read(4'd3, 2'b00, value, valid);
+          if (valid !== 1'b0 || wl !== 16'd0)
+            fail($sformatf("%s: raw read ran under CAL_FAIL", step));
+        end
+        1: pulse(1'b1, 1'b0, 16'h0000, start);
+        default: pulse(1'b0, 1'b1, 16'hffff, start);
+      endcase
+      #1;
+      expect_refused(step, 1'b1);
+      check_refused(step, 1'b0, 1'b0);
+      if (cal_fail !== 1'b1)
+        fail($sformatf("%s: CAL_FAIL fell without a reset", step));
+    end
+
+    @(negedge clk);
+    en = 1'b0;
+    #1;
+    check_powered_down({where, ", EN low"});
+    @(negedge clk);
+    en = 1'b1;
+    wait_calibration({where, ", EN high again"}, cycles);
+    check_sequence({where, ", EN high again"}, cycles);
+    check_code({where, ", EN high again"}, 1'b0);
+  endtask
+
   // MAIN SEQUENCE
-  real amp_cases [12] = '{12.3, -9.7, 0.2, -0.6, 15.1, -15.2, 6.3, -3.4, 0.0, 7.5, -19.6, 21.7};
-  real ref_cases [12] = '{0.4, -0.3, 0.0, 0.45, -0.1, 0.2, 0.0, -0.48, 0.0, 0.0, 0.0, 0.0};
+  // Amplifier and pair offsets: small pair offsets first, then pair offsets of both signs up to
+  // well above the amplifier's. The last two come within an LSB of each end.
+  real amp_cases [12] = '{12.3, -9.7, 0.2, -0.6, 15.1, -15.2, 6.3, -3.4, 0.0, 7.5, 14.6, -14.7};
+  real ref_cases [12] = '{0.4, -0.3, 0.0, 0.45, -0.1, 0.2, 0.0, -0.48, 0.0, 0.0, 0.3, -0.2};
+  real amp_pairs [8]  = '{2.3, -1.7, 5.2, -7.4, 0.4, -3.9, 9.1, -6.6};
+  real ref_pairs [8]  = '{6.1, -4.4, -9.6, 3.3, 11.2, -8.7, 4.8, -2.5};
+
+  // Beyond each end by more than an LSB, and within an LSB past each end.
+  real amp_beyond [4] = '{17.5, -17.5, 21.7, -19.6};
+  real ref_beyond [4] = '{0.3, -0.3, 0.0, 0.0};
+  real amp_within [2] = '{16.2, -16.2};
+  real ref_within [2] = '{0.1, 0.1};
 
   initial begin
     int k;
@@ -1117,27 +1284,51 @@ module puf_ctrl_tb;
     begin
       int cycles;
       wait_calibration("first search", cycles);
+      check_sequence("first search", cycles);
       check_code("first search", 1'b0);
     end
 
     // noise-free searches with reads of every cell
     for (k = 0; k < 12; k++) begin
-      name = $sformatf("offset %0.1f mV", amp_cases[k] + ref_cases[k]);
+      name = $sformatf("amplifier %0.1f mV, pair %0.2f mV", amp_cases[k], ref_cases[k]);
       set_offsets(amp_cases[k], ref_cases[k], k);
       reset_and_calibrate(name, 1'b0);
       if (k < 6 || k >= 10) read_all_skews(name);
+    end
+
+    // pair offset cancelled
+    for (k = 0; k < 8; k++) begin
+      name = $sformatf("pair cancelled, amplifier %0.1f mV, pair %0.1f mV", amp_pairs[k], ref_pairs[k]);
+      set_offsets(amp_pairs[k], ref_pairs[k], k);
+      reset_and_calibrate(name, 1'b0);
+      if (k < 2) read_all_skews(name);
     end
 
     // noisy searches and reads
     noise_mv = 0.3;
     for (k = 0; k < 8; k++) begin
       noise_seed = 101 + k;
-      name = $sformatf("noisy offset %0.1f mV", amp_cases[k]);
-      set_offsets(amp_cases[k], ref_cases[k], k);
+      name = $sformatf("noisy, amplifier %0.1f mV, pair %0.1f mV", amp_pairs[k], ref_pairs[k]);
+      set_offsets(amp_pairs[k], ref_pairs[k], k);
       reset_and_calibrate(name, 1'b1);
       read_all_skews(name);
     end
     noise_mv = 0.0;
+
+    // end check
+    for (k = 0; k < 2; k++) begin
+      name = $sformatf("within an LSB past the end, amplifier %0.1f mV", amp_within[k]);
+      set_offsets(amp_within[k], ref_within[k], k);
+      reset_and_calibrate(name, 1'b0);
+      if (cal_fail !== 1'b0 || cal_end_cycles == 0)
+        fail($sformatf("%s: CAL_FAIL %b after %0d cycles of end check", name, cal_fail, cal_end_cycles));
+      read_all_skews(name);
+    end
+    for (k = 0; k < 4; k++) begin
+      set_offsets(amp_beyond[k], ref_beyond[k], k);
+      out_of_range($sformatf("beyond the end, amplifier %0.1f mV", amp_beyond[k]));
+    end
+    $display("calibration cycles: %0d, %0d with the end check", cycles_seen[0], cycles_seen[1]);
 
     // refused requests and power sequencing
     set_offsets(-4.2, 0.3, 5);
