@@ -4,9 +4,9 @@
 // The Icarus shim passes 32 bits a port at most, so the outputs take three ports.
 module puf_ctrl_cosim (
   input  wire [29:0] pins_in,    // CLK RST_N EN RD ADDR[3:0] SKEW[1:0] ENROL KEYRD LOCK MASK_IN[15:0] SA
-  output wire [29:0] pins_out,   // NORM SKP SKN WL[15:0] WLR CODE[4:0] CAL LCLK DOUT DVALID CAL_DONE
+  output wire [31:0] pins_out,   // NORM SKP SKN WL[15:0] WLR WLX CODE[4:0] CAL END LCLK DOUT DVALID CAL_DONE
   output wire [16:0] mask_out,   // MASK[15:0] ENROL_DONE
-  output wire [17:0] key_out     // KEY[15:0] KEY_VALID REFUSED
+  output wire [18:0] key_out     // KEY[15:0] KEY_VALID REFUSED CAL_FAIL
 );
 
   puf_ctrl ctrl (
@@ -21,13 +21,15 @@ module puf_ctrl_cosim (
     .LOCK       (pins_in[17]),
     .MASK_IN    (pins_in[16:1]),
     .SA         (pins_in[0]),
-    .NORM       (pins_out[29]),
-    .SKP        (pins_out[28]),
-    .SKN        (pins_out[27]),
-    .WL         (pins_out[26:11]),
-    .WLR        (pins_out[10]),
-    .CODE       (pins_out[9:5]),
-    .CAL        (pins_out[4]),
+    .NORM       (pins_out[31]),
+    .SKP        (pins_out[30]),
+    .SKN        (pins_out[29]),
+    .WL         (pins_out[28:13]),
+    .WLR        (pins_out[12]),
+    .WLX        (pins_out[11]),
+    .CODE       (pins_out[10:6]),
+    .CAL        (pins_out[5]),
+    .END        (pins_out[4]),
     .LCLK       (pins_out[3]),
     .DOUT       (pins_out[2]),
     .DVALID     (pins_out[1]),
@@ -35,9 +37,10 @@ module puf_ctrl_cosim (
     .TRIM       (),
     .MASK       (mask_out[16:1]),
     .ENROL_DONE (mask_out[0]),
-    .KEY        (key_out[17:2]),
-    .KEY_VALID  (key_out[1]),
-    .REFUSED    (key_out[0])
+    .KEY        (key_out[18:3]),
+    .KEY_VALID  (key_out[2]),
+    .REFUSED    (key_out[1]),
+    .CAL_FAIL   (key_out[0])
   );
 
 endmodule

@@ -50,14 +50,14 @@ xctrl clk rst_n en rd addr0 addr1 addr2 addr3 skew0 skew1 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 sa norm skp skn wlin0 wlin1 wlin2
 + wlin3 wlin4 wlin5 wlin6 wlin7 wlin8 wlin9 wlin10 wlin11 wlin12 wlin13 wlin14
-+ wlin15 wlin16 code0 code1 code2 code3 code4 cal lclk dout dvalid cal_done
-+ mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 mask8 mask9 mask10 mask11
-+ mask12 mask13 mask14 mask15 enrol_done key0 key1 key2 key3 key4 key5 key6
-+ key7 key8 key9 key10 key11 key12 key13 key14 key15 key_valid refused vdd
-+ 0 puf_ctrl_cosim
++ wlin15 wlin16 wlin17 code0 code1 code2 code3 code4 cal end lclk dout
++ dvalid cal_done mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 mask8 mask9
++ mask10 mask11 mask12 mask13 mask14 mask15 enrol_done key0 key1 key2 key3 key4
++ key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 key_valid
++ refused cal_fail vdd 0 puf_ctrl_cosim
 
 * COLUMN WITH BENCH OFFSETS
-xdut vdd 0 ibias en norm skp skn wlin0 wlin1 wlin2 wlin3 wlin4 wlin5 wlin6 wlin7 wlin8 wlin9 wlin10 wlin11 wlin12 wlin13 wlin14 wlin15 wlin16 code0 code1 code2 code3 code4 cal lclk sa ga gb gr gac gbc gra grb bakpuf_harness
+xdut vdd 0 ibias en norm skp skn wlin0 wlin1 wlin2 wlin3 wlin4 wlin5 wlin6 wlin7 wlin8 wlin9 wlin10 wlin11 wlin12 wlin13 wlin14 wlin15 wlin16 wlin17 code0 code1 code2 code3 code4 cal end lclk sa ga gb gr gac gbc gra grb bakpuf_harness
 vgate_a gac ga pwl(0.000n 0.0000m 2775.000n 0.0000m 2775.200n 45.0000m 2875.000n 45.0000m 2875.200n -118.5000m 2975.000n -118.5000m
 + 2975.200n 195.0000m 3075.000n 195.0000m 3075.200n -121.5000m 3175.000n -121.5000m 3175.200n 45.0000m 3275.000n 45.0000m
 + 3275.200n -118.5000m 3375.000n -118.5000m 3375.200n 195.0000m 3475.000n 195.0000m 3475.200n -121.5000m 3575.000n -121.5000m
@@ -93,10 +93,10 @@ vref_b grb gr pwl(0.000n -0.0000m)
 set num_threads=1
 save v(clk) v(rst_n) v(cal_done) v(dvalid) v(dout) v(lclk) v(sa) v(xdut.bla) v(xdut.blb) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2)
 + v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14)
-+ v(xdut.wl15)
++ v(xdut.wl15) v(cal_fail)
 tran 0.5n 7025.0n 0 2n
 wrdata waves.txt v(clk) v(rst_n) v(cal_done) v(dvalid) v(dout) v(lclk) v(sa) v(xdut.bla) v(xdut.blb) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2)
 + v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14)
-+ v(xdut.wl15)
++ v(xdut.wl15) v(cal_fail)
 .endc
 .end

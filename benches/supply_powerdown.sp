@@ -35,7 +35,7 @@ vskew0 skew0 0 0
 vskew1 skew1 0 0
 
 * CONTROLLER AND OUTPUT BUFFERS
-xlogic clk rst_n en rd addr0 addr1 addr2 addr3 skew0 skew1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sa q_norm q_skp q_skn q_wl0 q_wl1 q_wl2 q_wl3 q_wl4 q_wl5 q_wl6 q_wl7 q_wl8 q_wl9 q_wl10 q_wl11 q_wl12 q_wl13 q_wl14 q_wl15 q_wlr q_code0 q_code1 q_code2 q_code3 q_code4 q_cal q_lclk q_dout q_dvalid q_cal_done q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_mask0 q_mask1 q_mask2 q_mask3 q_mask4 q_mask5 q_mask6 q_mask7 q_mask8 q_mask9 q_mask10 q_mask11 q_mask12 q_mask13 q_mask14 q_mask15 q_enrol_done q_key0 q_key1 q_key2 q_key3 q_key4 q_key5 q_key6 q_key7 q_key8 q_key9 q_key10 q_key11 q_key12 q_key13 q_key14 q_key15 q_key_valid q_refused vdd_logic 0 puf_ctrl
+xlogic clk rst_n en rd addr0 addr1 addr2 addr3 skew0 skew1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sa q_norm q_skp q_skn q_wl0 q_wl1 q_wl2 q_wl3 q_wl4 q_wl5 q_wl6 q_wl7 q_wl8 q_wl9 q_wl10 q_wl11 q_wl12 q_wl13 q_wl14 q_wl15 q_wlr q_wlx q_code0 q_code1 q_code2 q_code3 q_code4 q_cal q_end q_lclk q_dout q_dvalid q_cal_done q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_mask0 q_mask1 q_mask2 q_mask3 q_mask4 q_mask5 q_mask6 q_mask7 q_mask8 q_mask9 q_mask10 q_mask11 q_mask12 q_mask13 q_mask14 q_mask15 q_enrol_done q_key0 q_key1 q_key2 q_key3 q_key4 q_key5 q_key6 q_key7 q_key8 q_key9 q_key10 q_key11 q_key12 q_key13 q_key14 q_key15 q_key_valid q_refused q_cal_fail vdd_logic 0 puf_ctrl
 xbuf_norm q_norm norm vdd_buffers 0 dig_buf
 xbuf_skp q_skp skp vdd_buffers 0 dig_buf
 xbuf_skn q_skn skn vdd_buffers 0 dig_buf
@@ -56,12 +56,14 @@ xbuf_wlin13 q_wl13 wlin13 vdd_buffers 0 dig_buf
 xbuf_wlin14 q_wl14 wlin14 vdd_buffers 0 dig_buf
 xbuf_wlin15 q_wl15 wlin15 vdd_buffers 0 dig_buf
 xbuf_wlin16 q_wlr wlin16 vdd_buffers 0 dig_buf
+xbuf_wlin17 q_wlx wlin17 vdd_buffers 0 dig_buf
 xbuf_code0 q_code0 code0 vdd_buffers 0 dig_buf
 xbuf_code1 q_code1 code1 vdd_buffers 0 dig_buf
 xbuf_code2 q_code2 code2 vdd_buffers 0 dig_buf
 xbuf_code3 q_code3 code3 vdd_buffers 0 dig_buf
 xbuf_code4 q_code4 code4 vdd_buffers 0 dig_buf
 xbuf_cal q_cal cal vdd_buffers 0 dig_buf
+xbuf_end q_end end vdd_buffers 0 dig_buf
 xbuf_lclk q_lclk lclk vdd_buffers 0 dig_buf
 xbuf_dout q_dout dout vdd_buffers 0 dig_buf
 xbuf_dvalid q_dvalid dvalid vdd_buffers 0 dig_buf
@@ -101,9 +103,10 @@ xbuf_key14 q_key14 key14 vdd_buffers 0 dig_buf
 xbuf_key15 q_key15 key15 vdd_buffers 0 dig_buf
 xbuf_key_valid q_key_valid key_valid vdd_buffers 0 dig_buf
 xbuf_refused q_refused refused vdd_buffers 0 dig_buf
+xbuf_cal_fail q_cal_fail cal_fail vdd_buffers 0 dig_buf
 
 * WHOLE CIRCUIT
-xdut vdd 0 ibias en norm skp skn wlin0 wlin1 wlin2 wlin3 wlin4 wlin5 wlin6 wlin7 wlin8 wlin9 wlin10 wlin11 wlin12 wlin13 wlin14 wlin15 wlin16 code0 code1 code2 code3 code4 cal lclk sa bakpuf_analog
+xdut vdd 0 ibias en norm skp skn wlin0 wlin1 wlin2 wlin3 wlin4 wlin5 wlin6 wlin7 wlin8 wlin9 wlin10 wlin11 wlin12 wlin13 wlin14 wlin15 wlin16 wlin17 code0 code1 code2 code3 code4 cal end lclk sa bakpuf_analog
 
 * The latch's SR stage holds its last bit with LCLK high, and the operating point would
 * otherwise put it at its metastable midpoint with both inverters conducting. It is set

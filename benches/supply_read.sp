@@ -56,20 +56,20 @@ xctrl clk rst_n en rd addr0 addr1 addr2 addr3 skew0 skew1 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 sa norm skp skn wlin0 wlin1 wlin2
 + wlin3 wlin4 wlin5 wlin6 wlin7 wlin8 wlin9 wlin10 wlin11 wlin12 wlin13 wlin14
-+ wlin15 wlin16 code0 code1 code2 code3 code4 cal lclk dout dvalid cal_done
-+ mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 mask8 mask9 mask10 mask11
-+ mask12 mask13 mask14 mask15 enrol_done key0 key1 key2 key3 key4 key5 key6
-+ key7 key8 key9 key10 key11 key12 key13 key14 key15 key_valid refused vdd_buffers
-+ 0 puf_ctrl_cosim
++ wlin15 wlin16 wlin17 code0 code1 code2 code3 code4 cal end lclk dout
++ dvalid cal_done mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 mask8 mask9
++ mask10 mask11 mask12 mask13 mask14 mask15 enrol_done key0 key1 key2 key3 key4
++ key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 key_valid
++ refused cal_fail vdd_buffers 0 puf_ctrl_cosim
 
 * WHOLE CIRCUIT
-xdut vdd 0 ibias en norm skp skn wlin0 wlin1 wlin2 wlin3 wlin4 wlin5 wlin6 wlin7 wlin8 wlin9 wlin10 wlin11 wlin12 wlin13 wlin14 wlin15 wlin16 code0 code1 code2 code3 code4 cal lclk sa bakpuf_analog
+xdut vdd 0 ibias en norm skp skn wlin0 wlin1 wlin2 wlin3 wlin4 wlin5 wlin6 wlin7 wlin8 wlin9 wlin10 wlin11 wlin12 wlin13 wlin14 wlin15 wlin16 wlin17 code0 code1 code2 code3 code4 cal end lclk sa bakpuf_analog
 
 .control
 set num_threads=1
-save i(vsupply) i(vibias) i(vbuffers) v(clk) v(cal_done) v(dvalid) v(lclk)
+save i(vsupply) i(vibias) i(vbuffers) v(clk) v(cal_done) v(dvalid) v(lclk) v(cal_fail)
 tran 0.5n 4625.0n 0 2n
 let idd = -i(vsupply) + i(vibias)
-wrdata read.txt idd i(vbuffers) v(clk) v(cal_done) v(dvalid) v(lclk)
+wrdata read.txt idd i(vbuffers) v(clk) v(cal_done) v(dvalid) v(lclk) v(cal_fail)
 .endc
 .end

@@ -31,9 +31,9 @@ ENROL_CYCLES = 66              # ENROL's edge to ENROL_DONE: 32 reads of two cyc
 KEY_CYCLES = 49                # KEYRD's edge to KEY_VALID with every cell kept, three cycles a cell
 SKEW_CODE = {"none": 0, "plus": 1, "minus": 2}
 WAVES = ["clk", "rst_n", "cal_done", "dvalid", "dout", "lclk", "sa", "bla", "blb"] + [
-    f"wl{cell}" for cell in range(16)]
+    f"wl{cell}" for cell in range(16)] + ["cal_fail"]
 ENROL_WAVES = (["clk", "cal_done", "lclk", "enrol_done", "key_valid"] + [f"mask{cell}" for cell in range(16)]
-               + [f"key{cell}" for cell in range(16)])
+               + [f"key{cell}" for cell in range(16)] + ["cal_fail"])
 
 
 def edge(n):
@@ -202,9 +202,9 @@ def controller(bench):
     else:
         commands = ["0"] * 19
     inputs = ["clk", "rst_n", "en", "rd", "addr0", "addr1", "addr2", "addr3", "skew0", "skew1"] + commands + ["sa"]
-    outputs = (["norm", "skp", "skn"] + [f"wlin{i}" for i in range(17)] + [f"code{i}" for i in range(5)]
-               + ["cal", "lclk", "dout", "dvalid", "cal_done"] + [f"mask{i}" for i in range(16)]
-               + ["enrol_done"] + [f"key{i}" for i in range(16)] + ["key_valid", "refused"])
+    outputs = (["norm", "skp", "skn"] + [f"wlin{i}" for i in range(18)] + [f"code{i}" for i in range(5)]
+               + ["cal", "end", "lclk", "dout", "dvalid", "cal_done"] + [f"mask{i}" for i in range(16)]
+               + ["enrol_done"] + [f"key{i}" for i in range(16)] + ["key_valid", "refused", "cal_fail"])
     return wrapped_line("xctrl", inputs + outputs + ["vdd", "0", "puf_ctrl_cosim"])
 
 
@@ -215,14 +215,14 @@ def wrapped_line(first, words):
 
 def deck(bench):
     controls, gates, stop = gate_sources(bench)
-    wlin = " ".join(f"wlin{i}" for i in range(17))
+    wlin = " ".join(f"wlin{i}" for i in range(18))
     code = " ".join(f"code{i}" for i in range(5))
     if bench == "enrol":
         waves = ["v(clk)", "v(cal_done)", "v(lclk)", "v(enrol_done)", "v(key_valid)"] + [
-            f"v(mask{i})" for i in range(16)] + [f"v(key{i})" for i in range(16)]
+            f"v(mask{i})" for i in range(16)] + [f"v(key{i})" for i in range(16)] + ["v(cal_fail)"]
     else:
         waves = ["v(clk)", "v(rst_n)", "v(cal_done)", "v(dvalid)", "v(dout)", "v(lclk)", "v(sa)",
-                 "v(xdut.bla)", "v(xdut.blb)"] + [f"v(xdut.wl{i})" for i in range(16)]
+                 "v(xdut.bla)", "v(xdut.blb)"] + [f"v(xdut.wl{i})" for i in range(16)] + ["v(cal_fail)"]
     lines = [
         TITLES[bench],
         "* Written by scripts/column_benches.py from its schedule; edit that, not this deck.",
@@ -242,7 +242,7 @@ def deck(bench):
         controller(bench),
         "",
         "* COLUMN WITH BENCH OFFSETS",
-        f"xdut vdd 0 ibias en norm skp skn {wlin} {code} cal lclk sa ga gb gr gac gbc gra grb bakpuf_harness",
+        f"xdut vdd 0 ibias en norm skp skn {wlin} {code} cal end lclk sa ga gb gr gac gbc gra grb bakpuf_harness",
         *gates,
         "",
         ".control",

@@ -17,13 +17,13 @@ ROOT = cb.ROOT
 COSIM = ROOT / "build" / "cosim" / "puf_ctrl_cosim.vvp"
 CTRL = ROOT / "build" / "ctrl" / "puf_ctrl.spice"
 CTRL_RELEASE = 2               # reset release edge of the stand-alone controller
-CTRL_CAL_LIMIT = 49            # release to CAL_DONE, as the logic bench allows
-CTRL_SEARCH_CLOCKS = 15        # five code bits of three reads each
-CTRL_IDLE = (53, 59)           # edges with nothing pending after CAL_DONE
-CTRL_READS = (59, 75)          # edges of 8 continuous reads
-CTRL_CYCLES = 76
+CTRL_CAL_LIMIT = 64            # release to CAL_DONE, as the logic bench allows
+CTRL_SEARCH_CLOCKS = 18        # two searches of nine reads, and no end check for the deck's SA
+CTRL_IDLE = (59, 65)           # edges with nothing pending after CAL_DONE
+CTRL_READS = (65, 81)          # edges of 8 continuous reads
+CTRL_CYCLES = 82
 CTRL_LOOSE_RELTOL = 1e-3       # the run through calibration, idle and reads
-CTRL_TIGHT_CYCLES = 53         # end of the margin run at the bench's reltol, once CAL_DONE has had three cycles to fall again
+CTRL_TIGHT_CYCLES = 59         # end of the margin run at the bench's reltol, once CAL_DONE has had three cycles to fall again
 PD_CYCLES = 20
 PD_AVERAGE_CYCLES = 10         # last cycles of the power-down run
 
@@ -174,12 +174,15 @@ def average(time_points, values, start, end):
 
 
 def check_reading(time_points, wave, vdd):
-    """CAL_DONE high, and DVALID high and one latch evaluation for every read of the window."""
+    """CAL_DONE high, CAL_FAIL low, and DVALID high and one latch evaluation for every read of
+    the window."""
     first, last = read_window()
     start, end = cb.edge(first), cb.edge(last)
     inside = (time_points >= start) & (time_points <= end)
     if np.min(wave["cal_done"][inside]) < 0.9 * vdd:
         raise pm.MeasureError("read: CAL_DONE is not high over the read window")
+    if np.max(wave["cal_fail"][inside]) > 0.1 * vdd:
+        raise pm.MeasureError("read: CAL_FAIL is set over the read window")
     valid = pm.logic(pm.sample(time_points, wave["dvalid"],
                                [cb.edge(n) + cb.PERIOD / 4
                                 for n in range(first + cb.READ_CYCLES, last + 1, cb.READ_CYCLES)]), vdd)
@@ -224,11 +227,11 @@ def simulate(directory, header, netlist):
 
 
 def ctrl_run(directory, name, vdd, cycles_run=CTRL_CYCLES):
-    """Checks one stand-alone controller run: CAL_DONE within the limit, a latch clock for each
-    search read, and where the run goes on that far, none while idle and one for each cell read.
-    Returns its currents and CAL_DONE's cycle."""
+    """Checks one stand-alone controller run: CAL_DONE within the limit and CAL_FAIL low, a latch
+    clock for each search read, and where the run goes on that far, none while idle and one for
+    each cell read. Returns its currents and CAL_DONE's cycle."""
     stop = cb.edge(cycles_run)
-    time_points, wave = waves(directory / f"{name}.txt", ["idd", "clk", "cal", "lclk", "cal_done"], stop)
+    time_points, wave = waves(directory / f"{name}.txt", ["idd", "clk", "cal", "lclk", "cal_done", "cal_fail"], stop)
     release = cb.edge(CTRL_RELEASE)
     done = pm.crossings(time_points, wave["cal_done"], vdd / 2, rising=True)
     done = done[done > release]
@@ -239,6 +242,8 @@ def ctrl_run(directory, name, vdd, cycles_run=CTRL_CYCLES):
         raise pm.MeasureError(f"{name}: CAL_DONE after {cycles} cycles")
     if pm.logic(pm.sample(time_points, wave["cal_done"], stop), vdd)[0] != 1:
         raise pm.MeasureError(f"{name}: CAL_DONE fell again")
+    if pm.logic(pm.sample(time_points, wave["cal_fail"], stop), vdd)[0] != 0:
+        raise pm.MeasureError(f"{name}: CAL_FAIL set, so the reads are refused")
     falls = pm.crossings(time_points, wave["lclk"], vdd / 2, rising=False)
     counts = {"search": (pm.count_between(falls, release, done[0]), CTRL_SEARCH_CLOCKS)}
     currents = {"cal": average(time_points, wave["idd"], release, done[0])}
@@ -257,7 +262,8 @@ def ctrl_run(directory, name, vdd, cycles_run=CTRL_CYCLES):
 def measure(directory, vdd):
     # WHOLE CIRCUIT READING
     _, _, stop = cb.stimulus(schedule())
-    time_points, wave = waves(directory / "read.txt", ["idd", "buffers", "clk", "cal_done", "dvalid", "lclk"], stop)
+    time_points, wave = waves(directory / "read.txt", ["idd", "buffers", "clk", "cal_done", "dvalid", "lclk", "cal_fail"],
+                              stop)
     window = check_reading(time_points, wave, vdd)
     total = average(time_points, wave["idd"], *window)
     buffers = average(time_points, wave["buffers"], *window)

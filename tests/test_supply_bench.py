@@ -39,7 +39,8 @@ def test_average_window_outside_fails():
 
 # STAND-ALONE CONTROLLER RUN
 
-def ctrl_file(path, cal_cycles=48, search_clocks=sb.CTRL_SEARCH_CLOCKS, idle_clocks=0, currents=(20e-6, 2e-6, 30e-6)):
+def ctrl_file(path, cal_cycles=54, search_clocks=sb.CTRL_SEARCH_CLOCKS, idle_clocks=0, currents=(20e-6, 2e-6, 30e-6),
+              cal_fail=False):
     """A wrdata file of the controller run: CAL_DONE after cal_cycles, latch clocks in each window,
     and a current that steps between the search, idle and read windows."""
     time = np.arange(0.0, cb.edge(sb.CTRL_CYCLES) + 1e-9, 0.5e-9)
@@ -51,7 +52,8 @@ def ctrl_file(path, cal_cycles=48, search_clocks=sb.CTRL_SEARCH_CLOCKS, idle_clo
     for t in clocks:
         lclk[(time > t) & (time < t + 20e-9)] = 0.0
     idd = np.where(time < done, currents[0], np.where(time < cb.edge(sb.CTRL_READS[0]) + 1e-9, currents[1], currents[2]))
-    columns = [idd, np.zeros_like(time), np.zeros_like(time), lclk, np.where(time > done, 1.8, 0.0)]
+    flag = np.where(time > done, 1.8, 0.0)
+    columns = [idd, np.zeros_like(time), np.zeros_like(time), lclk, flag, flag if cal_fail else np.zeros_like(time)]
     data = np.column_stack([c for values in columns for c in (time, values)])
     np.savetxt(path / "ctrl.txt", data)
 
@@ -59,7 +61,7 @@ def ctrl_file(path, cal_cycles=48, search_clocks=sb.CTRL_SEARCH_CLOCKS, idle_clo
 def test_ctrl_run_known_answer(tmp_path):
     ctrl_file(tmp_path)
     currents, cycles = sb.ctrl_run(tmp_path, "ctrl", 1.8)
-    assert cycles == 49
+    assert cycles == 55
     assert currents["cal"] == pytest.approx(20e-6, rel=1e-3)
     assert currents["idle"] == pytest.approx(2e-6, rel=1e-3)
     assert currents["read"] == pytest.approx(30e-6, rel=1e-3)
@@ -78,6 +80,9 @@ def test_ctrl_run_fails_late_or_with_wrong_clocks(tmp_path):
     ctrl_file(tmp_path, idle_clocks=1)
     with pytest.raises(pm.MeasureError):
         sb.ctrl_run(tmp_path, "ctrl", 1.8)
+    ctrl_file(tmp_path, cal_fail=True)
+    with pytest.raises(pm.MeasureError):
+        sb.ctrl_run(tmp_path, "ctrl", 1.8)
     with pytest.raises(pm.MeasureError):
         sb.ctrl_run(tmp_path, "ctrl_loose", 1.8)
 
@@ -85,7 +90,7 @@ def test_ctrl_run_fails_late_or_with_wrong_clocks(tmp_path):
 def test_short_ctrl_run_checks_the_search_only(tmp_path):
     ctrl_file(tmp_path, idle_clocks=1)
     currents, cycles = sb.ctrl_run(tmp_path, "ctrl", 1.8, sb.CTRL_TIGHT_CYCLES)
-    assert cycles == 49
+    assert cycles == 55
     assert sorted(currents) == ["cal"]
     ctrl_file(tmp_path, search_clocks=sb.CTRL_SEARCH_CLOCKS + 1)
     with pytest.raises(pm.MeasureError):
