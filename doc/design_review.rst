@@ -284,6 +284,30 @@ Review of the plan for the column's release
      - Severity
      - Fix
      - Covered by
+   * - G1
+     - One search that votes straight and exchanged reads of the reference pair in one pass
+       ties whenever the amplifier's offset is smaller than the pair's, because each vote
+       then follows the pair's sign. Four times the reference pair's area would shrink the
+       pair's offset enough, but its gate capacitance cannot settle by cycle 64.
+     - the pair's offset is left in every cell
+     - One settle, then a straight search and an exchanged search (WLX selects a second
+       cascode pair that swaps the pair's drains), and the mean of the two codes with CAL as
+       its last bit. The mean nulls the amplifier's offset alone to half an LSB, and CAL_DONE
+       rises at cycle 55.
+     - logic bench cases "pair cancelled, amplifier ... mV, pair ... mV" (eight amplifier and
+       pair offsets of both signs, pair offsets up to 11.2 mV against amplifiers of 0.4 mV)
+       and the calibration count in every reset case. The whole-circuit check of the
+       exchanged pair is done elsewhere.
+   * - G3
+     - A CAL_FAIL decided by one read at the end code flags dies within half an LSB of the
+       end at random, because a single decision there is set by noise.
+     - good dies failed at random
+     - Three votes at the end code with END high, which moves the threshold one LSB outside
+       the range, and CAL_FAIL only on a majority that still reads the wrong way. A die
+       within an LSB of an end is not flagged.
+     - logic bench cases "within an LSB past the end, amplifier 16.2 mV" and "... -16.2 mV"
+       (no CAL_FAIL, reads as normal) and "beyond the end, amplifier ... mV". This row covers
+       the controller's part, and the whole-circuit check of the END sink is done elsewhere.
    * - G4
      - With LOCK high, KEYRD still takes MASK_IN from outside, and a dropped cell reads 0, so
        clearing MASK_IN[i] leaves the key unchanged exactly when cell i holds 0. Whoever can
@@ -344,6 +368,16 @@ Review of the controller's requests and ports
      - Severity
      - Fix
      - Covered by
+   * - C1
+     - An amplifier offset beyond the trim range ends the search at code 0 with 14.5 mV left
+       at the gates. CAL_DONE rises, enrolment runs as normal and nothing tells the system.
+     - a die outside the range enrols silently
+     - An end check after the search (row G3) raises the new CAL_FAIL output with CAL_DONE,
+       and while it is high RD, ENROL and KEYRD are each refused and set REFUSED. Only RST_N
+       or EN low clears it.
+     - logic bench cases "beyond the end, amplifier 17.5 mV", "... -17.5 mV", "... 21.7 mV"
+       and "... -19.6 mV", each with a raw read, ENROL and KEYRD refused. The whole-circuit
+       check is done elsewhere.
    * - C2
      - EN falling while CLK is high in a read's second cycle gives LCLK a falling edge at
        once, because the latch clock's gate already holds its enable and the synchroniser's
@@ -361,7 +395,8 @@ Review of the controller's requests and ports
        logic-figures``, which prints the same figures and fails only when the simulation
        gives none.
      - search_polarity fault through the logic bench (``signoff sim`` of the logic bench on
-       a patched copy at 5ae2f73: logic_bench missed at 84, a value and not an error)
+       a patched copy at 5ae2f73: logic_bench missed at 84, a value and not an error, and
+       with the two-search calibration at f640325: missed at 516)
    * - C4
      - ENROL or KEYRD held as a level restarts the command when it ends: a second
        ENROL_DONE at edge 134, and KEY_VALID high for one cycle.

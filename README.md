@@ -28,9 +28,14 @@ core `puf_core`, laid out by a Magic script from the kit's device generators.
 ## Operation
 
 After RST_N is released with EN high (or when EN rises) the controller selects the
-reference pair, waits 16 cycles for the gate line to settle, and runs a binary search of
-the DAC code, three reads a bit with a majority vote. CAL_DONE rises 49 cycles after the
-release. Every read selects one cell for two cycles, and the latch decides at the second
+reference pair, waits 16 cycles for the gate line to settle, and runs two binary searches of
+the DAC code, the first with the pair read straight (WLR) and the second with it exchanged
+(WLX). Bits 4 to 2 take one read each and bits 1 and 0 three reads with a majority vote. The
+code in use is the mean of the two results with CAL as its half LSB, which cancels the
+reference pair's own offset. CAL_DONE rises 55 cycles after the release. When the mean lands
+on an end of the range, three reads with END high check the code one LSB further out, and
+CAL_FAIL rises with CAL_DONE (61 cycles) if the offset lies beyond it. CAL_FAIL refuses every
+request until a reset. Every read selects one cell for two cycles, and the latch decides at the second
 falling edge, 75 ns after the word line, once the bit lines have settled. The search reads
 the reference pair with the same timing. A bit is 1 when side A of the cell conducts more.
 
@@ -65,6 +70,9 @@ sections.
 | RD, ADDR[3:0], SKEW[1:0] | in | raw read of one cell for test (SKEW 00 none, 01 +s, 10 -s, 11 refused) |
 | DOUT, DVALID | out | raw read result, two cycles after the read |
 | CAL_DONE, TRIM[4:0] | out | calibration finished, code in use |
+| CAL_FAIL | out | offset beyond the trim range, set with CAL_DONE, every request refused until reset |
+| WLX | internal | to the analog block's WLIN17, reference pair read exchanged |
+| END | internal | to the analog block, trim one LSB past the end that CODE4 points to |
 
 The datasheet (`doc/datasheet.md`) gives the operating conditions, the timing and every
 result with its source. The column model is described in `doc/model.md`.
@@ -126,8 +134,8 @@ limit in the specification's terms.
 | decision threshold, transistors against the model, 16 cells | at most 1 mV | 0.03 mV | tt | model | model and schematic |
 | correlation of cells sharing one amplifier | at most 0.05 (stretch) | 0.013 | tt | model | model |
 | controller testbench failures and unknowns after reset | 0 and 0 | 0 and 0 | none | logic, `signoff sim` at 5ae2f73 | RTL in Icarus |
-| controller setup and hold slack, slow and fast Liberty corners | at least 0 ns | 5.15 and 0.349 ns; 8.25 and 0.195 ns | none | `make flow` at 5ae2f73 | routed controller |
-| controller routing violations | 0 | 0 | none | `make flow` at 5ae2f73 | routed controller |
+| controller setup and hold slack, slow and fast Liberty corners | at least 0 ns | 4.94 and 0.221 ns; 8.17 and 0.217 ns | none | `make flow` at f640325 | routed controller |
+| controller routing violations | 0 | 0 | none | `make flow` at f640325 | routed controller |
 | drawn core: DRC errors (KLayout and Magic), LVS | 0, match | 0, match | none | bakpuf_core | layout |
 | drawn core: sign errors of +/-3 mV reads, bench-side trim | 0 | 0 | slow_cold | core_read | extracted core |
 | drawn core: coupling of the latch clock CLKB into BLA less BLB | at most 0.02 fF (project) | -0.003 fF (0.142 and 0.146 fF) | none | core_read | extracted core |
@@ -135,7 +143,9 @@ limit in the specification's terms.
 | sigma X of the cell pair, 256 cells | (sets the skew) | 78.9 mV (model bench), 87.8 mV (`make sigma` at 32c7acc) | tt | model, `make sigma` | schematic |
 
 The controller gained LOCK, REFUSED and edge-started commands after that run, and only the
-logic, flow and enrol (tt) benches have been run on it since, as the datasheet records. Four
+logic, flow and enrol (tt) benches have been run on it since, as the datasheet records. The
+two-search calibration with its end check (f640325) has been run only in the logic bench and
+the flow, so the calibration rows above still show the single search's 49 cycles. Four
 faults are planted and each was caught in that run: two DAC bits exchanged (fails the
 DAC's mid-code row), the search's polarity inverted (fails the logic bench), the ladder's
 step resistors drawn twice as long (fails model_keep), and, in the drawn core, BLA run for

@@ -23,6 +23,9 @@ switches, word-line drivers and the synthesised controller sit beside it.
 | RD, ADDR[3:0], SKEW[1:0] | in | CMOS | raw read of one cell (SKEW 00 none, 01 +s, 10 -s, 11 refused), for test |
 | DOUT, DVALID | out | CMOS | raw read result, two cycles after the read |
 | CAL_DONE, TRIM[4:0] | out | CMOS | calibration finished, DAC code in use |
+| CAL_FAIL | out | CMOS | set with CAL_DONE when the offset lies beyond the trim range, refuses every request until reset |
+| WLX | internal | CMOS | to the analog block's WLIN17, reference pair read exchanged |
+| END | internal | CMOS | to the analog block, adds one LSB past the end of the range that CODE4 points to |
 | ENROL | in | CMOS, rising edge | enrol every cell at +s and -s |
 | MASK[15:0], ENROL_DONE | out | CMOS | 1 for a kept cell, valid while ENROL_DONE is high |
 | KEYRD, MASK_IN[15:0] | in | CMOS, rising edge | read the cells that MASK_IN keeps |
@@ -46,7 +49,8 @@ DOUT and a key bit are 1 when side A of the cell conducts more.
 
 | sequence | cycles of CLK | time at 20 MHz |
 |---|---|---|
-| calibration, RST_N release (or EN rising) to CAL_DONE | 49 | 2.45 us |
+| calibration, RST_N release (or EN rising) to CAL_DONE | 55 | 2.75 us |
+| calibration with the end check | 61 | 3.05 us |
 | raw read, RD accepted to DVALID | 2 | 100 ns |
 | word line to the latch's decision | 1.5 | 75 ns |
 | enrolment, ENROL to ENROL_DONE (32 reads) | 66 | 3.3 us |
@@ -55,12 +59,43 @@ DOUT and a key bit are 1 when side A of the cell conducts more.
 
 Calibration starts when RST_N is released with EN high, or when EN rises. The controller
 waits two cycles to synchronise the release and 16 cycles for the gate line (about 1.8 pF)
-to settle with the reference pair selected, then sets the DAC code from bit 4 to bit 0, each
-bit decided by three reads of the reference pair with a majority vote. The search and every
-cell read decide at the same instant, 75 ns after the bit lines are released. A request
-(RD, ENROL or KEYRD) before CAL_DONE, during another command or while EN is low is refused,
-and EN low or RST_N aborts a command without ENROL_DONE or KEY_VALID. LCLK stays high while
-EN is low, and EN falling makes no falling edge on it.
+to settle with the reference pair selected straight (WLR), then runs two binary searches of
+the DAC code with CAL high. The first reads the pair straight, so the amplifier sees its own
+offset a plus the pair's offset p. The second reads it exchanged (WLX), where a second
+cascode pair swaps the pair's drains and the amplifier sees a - p. Exactly one of WLR and
+WLX is high from the start to the end of the searches. In each search bits 4 to 2 are decided
+by one read and bits 1 and 0 by three reads with a majority vote, two cycles a read. The
+exchanged search follows at once, because a read's first cycle already lets the bit lines
+settle. The search and every cell read decide at the same instant, 75 ns after the bit lines
+are released.
+
+The code in use is the mean of the two results c1 and c2, with CAL as its half LSB. With
+s = c1 + c2, CODE = (s + 1) >> 1 and CAL = s[0], so an odd sum lands exactly half-way
+through CAL's unit and CAL stays set after CAL_DONE. The pair's offset cancels in the mean,
+and what is left is within half an LSB of the amplifier's offset alone.
+
+A request (RD, ENROL or KEYRD) before CAL_DONE, during another command or while EN is low is
+refused, and EN low or RST_N aborts a command without ENROL_DONE or KEY_VALID. LCLK stays
+high while EN is low, and EN falling makes no falling edge on it.
+
+### End check
+
+When the mean lands on an end of the range (s = 0 or s = 62, that is CODE 0 or 31 with CAL
+low), the controller takes three more reads at that code with END high, CAL low and the pair
+still exchanged. END adds one LSB past the end (on IDA at code 31, on IDB at code 0). If the
+majority still reads the wrong way (SA = 0 at code 31, SA = 1 at code 0), the offset lies
+more than an LSB beyond the trim range, and CAL_FAIL rises together with CAL_DONE. A die
+within an LSB of an end is not flagged. The check takes 6 cycles, and a die whose mean is
+not at an end takes none.
+
+While CAL_FAIL is high, RD, ENROL and KEYRD are each refused and set REFUSED, and no read or
+command starts. Only RST_N low or EN low clears CAL_FAIL.
+
+Note that the check runs only when both searches end at the same end of the range. If the
+pair's offset is large enough to keep one search inside the range while the amplifier's
+offset lies beyond it, the mean ends one or more codes from the end, no check is made and
+CAL_FAIL stays low. With an LSB of 1 mV, an amplifier offset of 17.5 mV and a pair offset of
+3 mV give codes 0 and 1 and leave 2.5 mV.
 
 ## Requests
 
@@ -85,13 +120,13 @@ synchroniser has released, it follows the first row of this table that applies:
 | at the edge | REFUSED after the edge |
 |---|---|
 | ENROL or KEYRD rises and no command starts | 1 |
-| RD is high with LOCK high or with SKEW = 11 | 1 |
+| RD is high with LOCK or CAL_FAIL high, or with SKEW = 11 | 1 |
 | a raw read is taken or a command starts | 0 |
 | none of these | unchanged |
 
 The first row covers a command edge before CAL_DONE, during a command or in a raw read's second
-cycle, beside a raw read taken at the same edge, with the other command pin high, and ENROL
-under LOCK. RST_N low and EN low clear REFUSED at once. RD high before CAL_DONE, during a
+cycle, beside a raw read taken at the same edge, with the other command pin high, ENROL
+under LOCK, and every command edge while CAL_FAIL is high. RST_N low and EN low clear REFUSED at once. RD high before CAL_DONE, during a
 command or in a read's second cycle is not taken and does not set REFUSED by itself, because
 RD held high is the normal way to read back to back. A command edge made during the two
 synchroniser cycles after a reset release is judged at the first edge after them.
@@ -138,10 +173,10 @@ Magic extraction (capacitance only) and every other block from its schematic. Ro
 | model_ber: worst bit error rate of kept cells, -40 to 125 C, 1.62 to 1.98 V | at most 1 % | 0.020 % with the assumptions, 0 % on kit data alone | tt | model | model |
 | model_agreement: decision threshold, transistors against the model, 16 cells | at most 1 mV | 0.03 mV | tt | model and schematic | model |
 | model_correlation: cells sharing one amplifier (stretch) | at most 0.05 | 0.013 | tt | model | model |
-| logic_bench, logic_reset: testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | none | RTL in Icarus | logic, `signoff sim` at 5ae2f73 |
-| logic_setup_slow, logic_hold_slow: slack at the slow Liberty corner | at least 0 ns | 5.15 ns, 0.349 ns | ss, 1.60 V, 100 C | routed controller | `make flow` at 5ae2f73 |
-| logic_setup_fast, logic_hold_fast: slack at the fast Liberty corner | at least 0 ns | 8.25 ns, 0.195 ns | ff, 1.95 V, -40 C | routed controller | `make flow` at 5ae2f73 |
-| logic_routed: violations after detailed routing | 0 | 0 | none | routed controller | `make flow` at 5ae2f73 |
+| logic_bench, logic_reset: testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | none | RTL in Icarus | logic, `signoff sim` at f640325 |
+| logic_setup_slow, logic_hold_slow: slack at the slow Liberty corner | at least 0 ns | 4.94 ns, 0.221 ns | ss, 1.60 V, 100 C | routed controller | `make flow` at f640325 |
+| logic_setup_fast, logic_hold_fast: slack at the fast Liberty corner | at least 0 ns | 8.17 ns, 0.217 ns | ff, 1.95 V, -40 C | routed controller | `make flow` at f640325 |
+| logic_routed: violations after detailed routing | 0 | 0 | none | routed controller | `make flow` at f640325 |
 | preamp_gain (project): DC gain, cell gates to bit lines, codes 0, 16, 31 | at least 5 | 6.87 | slow_cold (worst) | extracted core | core_dc |
 | preamp_gain_mismatch (project): the same at the selected cell's flip point, 20 mismatch samples | at least 5 | 5.59 (lowest sample) | slow_cold | extracted core | core_dc |
 | dac_mid_offset (project): offset at code 16 with no mismatch | at most 1.5 mV | 0.75 mV | fast_hot (worst) | extracted core | core_dc |
@@ -174,8 +209,15 @@ errors, 8 of 16 cells kept, ENROL_DONE after 66 cycles and KEY_VALID after 33. T
 read and cal benches have not been run since. Their decks changed only by the new pins, but
 the supply figures simulate the synthesised controller, which grew from 286 to 300 cells.
 
+The calibration was changed at f640325 to two searches (straight and exchanged) and their
+mean, with the end check and CAL_FAIL. The cal, read, enrol and supply benches have not been
+run on it, so their rows above, cal_cycles and the margin run among them, belong to the
+single search (49 cycles). At f640325 the logic bench gives 0 failures and 0 unknown outputs
+(`make logic` and `signoff sim` of the logic bench), and the synthesised controller has 401
+cells. The flow rows come from `make flow` at the same commit.
+
 The controller's share of supply_read comes from its stand-alone run at reltol 1e-3, because
-at the sign-off tolerance of 1e-4 its 76 cycles outlast signoff's time-out for a bench. At
+at the sign-off tolerance of 1e-4 its 82 cycles (76 before the two-search calibration) outlast signoff's time-out for a bench. At
 1e-4 (`make ctrl-margin`) its calibration current is 17.8 uA against 18.5 uA at 1e-3, so the
 read figure is likely a little high rather than low. The margin run's figures are taken from
 its own output (run at 32c7acc), because signoff sim refuses the figures of a bench that does
@@ -190,7 +232,7 @@ Other figures of the same run:
 | noise at the gates, preamplifier and latch (the latch's share an estimate from .noise) | 2.13 mV rms at worst | tt | schematic (model bench) |
 | DAC LSB at the cell gates, 20 samples | 0.92 to 1.23 mV | slow_cold | schematic (trim) |
 | controller current while reading, idle, in calibration | 17.6 uA, 1.54 uA, 18.5 uA (reltol 1e-3) | tt | controller as standard cells (supply) |
-| synthesised controller | 300 sky130_fd_sc_hd cells, 5 of them dlclkp_1 | | Yosys (`make ctrl-spice` at 5ae2f73) |
+| synthesised controller | 401 sky130_fd_sc_hd cells, 5 of them dlclkp_1 | | Yosys (`make ctrl-spice` at f640325) |
 | drawn core | 10471 um2, all extracted capacitance on BLA and BLB 96.6 and 98.2 fF | | layout (core_read at slow_cold) |
 
 The model's assumptions are sigma(dbeta/beta) = 9.2 % (an n-channel A_beta of 2.3 %um from

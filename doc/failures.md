@@ -416,3 +416,25 @@ Each failure met while building the column, with its cause and the fix that was 
 - Fix: the bench runs `make logic-figures`, which prints the same figures and fails only when
   vvp fails or a figure is missing. A patched copy at 3847a63 then gave logic_bench missed at
   79 and logic_reset met at 0, and `make logic` still fails on it.
+
+## Supply bench's SA pattern would have failed the two-search calibration
+
+- Symptom: with the two-search controller, the supply bench's stand-alone run would have
+  ended calibration with CAL_FAIL set, so its eight reads would all have been refused and the
+  read window would have counted no latch clocks.
+- Cause: the deck's SA toggles every cycle, and every search read decides on an even edge of
+  that deck, so all 18 reads saw the same level. Both searches ended at the same end of the
+  range, which starts the end check, and the check read the wrong way too.
+- Fix: SA now changes phase at edge 39, between the searches, so the straight search ends at
+  code 0 and the exchanged one at code 31. The mean is code 16 with CAL high and needs no end
+  check. The pattern was checked in Icarus against the RTL at f640325 (CAL_DONE at edge 56,
+  18 latch clocks), and the bench itself has not been run since.
+
+## Controller over its cell budget
+
+- Symptom: `make ctrl-spice` at f640325 gives 401 cells against the budget line of 300.
+- Cause: the second search keeps the first code (5 flip-flops), and the exchange, end-check
+  state, WLX, END and CAL_FAIL add six more. The 6-bit sum, the rounded mean and the end
+  comparison add about 90 gates.
+- Fix: none yet. `make flow` at the same commit still meets timing at both corners and routes
+  without violations at that size.
