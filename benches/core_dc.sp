@@ -24,8 +24,8 @@ vcode3 code3 0 0
 vcode4 code4 0 0
 
 * COLUMN WITH A BENCH OFFSET ON GA
-xdut vdd 0 ibias en norm skp skn wlin0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wlin16 code0 code1 code2
-+ code3 code4 cal lclk dout ga gb gr gac gbc gra grb bakpuf_harness
+xdut vdd 0 ibias en norm skp skn wlin0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wlin16 0 code0 code1 code2
++ code3 code4 cal 0 lclk dout ga gb gr gac gbc gra grb bakpuf_harness
 vgate_a gac ga dc 0 ac 1
 vgate_b gbc gb dc 0
 vref_a gra gr dc 0

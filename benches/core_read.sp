@@ -80,7 +80,7 @@ rwlin15 wlin15_source wlin15 100
 
 * COLUMN WITH BENCH OFFSETS
 xdut vdd 0 ibias en norm skp skn wlin0 wlin1 wlin2 wlin3 wlin4 wlin5 wlin6 wlin7 wlin8 wlin9
-+ wlin10 wlin11 wlin12 wlin13 wlin14 wlin15 wlin16 code0 code1 code2 code3 code4 cal lclk dout
++ wlin10 wlin11 wlin12 wlin13 wlin14 wlin15 wlin16 0 code0 code1 code2 code3 code4 cal 0 lclk dout
 + ga gb gr gac gbc gra grb bakpuf_harness
 vgate_a gac ga pulse(121.5m -121.5m 200n 0.2n 0.2n 99.8n 200n)
 vgate_b gbc gb pulse(118.5m -118.5m 200n 0.2n 0.2n 99.8n 200n)

@@ -87,7 +87,7 @@ vwl15 wl15 0 0
 
 * REFERENCE PAIR, DRAINS STRAIGHT OR EXCHANGED
 vwlr wlr 0 0
-xref drain_a drain_b gra grb wlr cs 0 puf_refpair
+xref drain_a drain_b gra grb wlr 0 cs 0 puf_refpair
 rstraight_a drain_a bla 1
 rstraight_b drain_b blb 1
 rexchange_a drain_a blb 1e12
@@ -95,7 +95,7 @@ rexchange_b drain_b bla 1e12
 
 * SENSE AMPLIFIER
 xpre bla blb cs nbias vdd 0 sa_preamp
-xdac bla blb code0 code1 code2 code3 code4 cal nbias vdd 0 trim_dac
+xdac bla blb code0 code1 code2 code3 code4 cal 0 nbias vdd 0 trim_dac
 vcal cal 0 0
 vcode0 code0 0 0
 vcode1 code1 0 0

@@ -20,12 +20,12 @@ vca bla ca 0
 vcb blb cb 0
 
 * REFERENCE PAIR, DESELECTED
-xref bla blb gl gl 0 cs 0 puf_refpair
+xref bla blb gl gl 0 0 cs 0 puf_refpair
 
 * SENSE AMPLIFIER
 * The latch is held in reset, so it loads the bit lines as it does between decisions.
 xpre bla blb cs nbias vdd 0 sa_preamp
-xdac bla blb code0 code1 code2 code3 code4 cal nbias vdd 0 trim_dac
+xdac bla blb code0 code1 code2 code3 code4 cal 0 nbias vdd 0 trim_dac
 vcal cal 0 0
 vcode0 code0 0 0
 vcode1 code1 0 0

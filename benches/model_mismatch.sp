@@ -29,7 +29,7 @@ x15 GA GB WL VD model_cell_probe
 .ends model_cell_row
 
 .subckt model_ref_probe GA GB WL VD
-xref da db GA GB WL 0 0 puf_refpair
+xref da db GA GB WL 0 0 0 puf_refpair
 vsa VD da 0
 vsb VD db 0
 .ends model_ref_probe

@@ -29,13 +29,13 @@ xbias ibias en nbias pbias feed vdd 0 bias
 vladder feed il 0                            $ ammeter for the ladder current
 xladder il vcasc tp vc tn 0 skew_ladder
 xota vc ninn gl nbias vdd 0 gate_ota
-xmux gl tp tn norm skp skn wlin16 ga gb gr vdd 0 skew_mux
+xmux gl tp tn norm skp skn wlin16 0 ga gb gr vdd 0 skew_mux
 CwGL gl 0 40f                                $ wire estimate, OTA to mux and reference gates
-xwl wlin0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wlin16 vcasc wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9
-+ wl10 wl11 wl12 wl13 wl14 wl15 wlr vdd 0 wl_drv
-xcore ga gb gr gr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlr
+xwl wlin0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wlin16 0 vcasc wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9
++ wl10 wl11 wl12 wl13 wl14 wl15 wlr wlx vdd 0 wl_drv
+xcore ga gb gr gr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlr wlx
 + bla blb nbias vdd dout vdd 0 puf_core           $ LCLK high holds the latch in reset
-xdac bla blb 0 0 0 0 vdd cal nbias vdd 0 trim_dac   $ mid code, the first step of the search
+xdac bla blb 0 0 0 0 vdd cal 0 nbias vdd 0 trim_dac   $ mid code, the first step of the search
 
 * SELECTS
 vnorm norm 0 {norm_on*vdd}

@@ -12,18 +12,20 @@ xbias ibias en nbias pbias il vdd 0 bias
 xladder il vcasc tp vc tn 0 skew_ladder
 xota vc gl gl nbias vdd 0 gate_ota
 
-* REFERENCE PAIR, DRAINS STRAIGHT OR EXCHANGED
+* REFERENCE PAIR, STRAIGHT OR EXCHANGED CASCODES
+* The resistors stand for the word-line drivers, which put VCASC on one select and VSS on the
+* other.
 vgra gra gl dc 0
 vgrb grb gl dc 0
-xref drain_a drain_b gra grb vcasc cs 0 puf_refpair
-rstraight_a drain_a bla 1
-rstraight_b drain_b blb 1
-rexchange_a drain_a blb 1e12
-rexchange_b drain_b bla 1e12
+xref bla blb gra grb wlr wlx cs 0 puf_refpair
+rwlr_on vcasc wlr 1
+rwlr_off wlr 0 1e12
+rwlx_on vcasc wlx 1e12
+rwlx_off wlx 0 1
 
 * SENSE AMPLIFIER
 xpre bla blb cs nbias vdd 0 sa_preamp
-xdac bla blb code0 code1 code2 code3 code4 cal nbias vdd 0 trim_dac
+xdac bla blb code0 code1 code2 code3 code4 cal 0 nbias vdd 0 trim_dac
 vcal cal 0 dc 0
 vcode0 code0 0 dc 0
 vcode1 code1 0 dc 0
@@ -53,7 +55,7 @@ let vlow = 0.3 * supply
 let undecided = 0
 
 * SETTINGS
-* One bisection for each setting: the drains straight at every code (connection 0), exchanged
+* One bisection for each setting: the pair straight at every code (connection 0), exchanged
 * at codes 0, 16 and 31 (1), and straight with CAL high at code 16 (2).
 let connections = 0 * vector(36)
 let codes = vector(36)
@@ -75,15 +77,15 @@ while job lt 36
   let open = 1e12
   let short = 1
   if straight
-    alter rstraight_a = $&short
-    alter rstraight_b = $&short
-    alter rexchange_a = $&open
-    alter rexchange_b = $&open
+    alter rwlr_on = $&short
+    alter rwlr_off = $&open
+    alter rwlx_on = $&open
+    alter rwlx_off = $&short
   else
-    alter rstraight_a = $&open
-    alter rstraight_b = $&open
-    alter rexchange_a = $&short
-    alter rexchange_b = $&short
+    alter rwlr_on = $&open
+    alter rwlr_off = $&short
+    alter rwlx_on = $&short
+    alter rwlx_off = $&open
   end
   let level = (connection eq 2) * supply
   alter vcal dc = $&level
@@ -141,20 +143,20 @@ alter vcode4 dc = $&supply
 alter vgrb dc = 0
 let open = 1e12
 let short = 1
-alter rstraight_a = $&short
-alter rstraight_b = $&short
-alter rexchange_a = $&open
-alter rexchange_b = $&open
+alter rwlr_on = $&short
+alter rwlr_off = $&open
+alter rwlx_on = $&open
+alter rwlx_off = $&short
 dc vgra -40m 40m 0.25m
 let difference = v(bla) - v(blb)
 meas dc crossing when difference=0
 echo "crossing 0 $&crossing"
 destroy all
 setplot const
-alter rstraight_a = $&open
-alter rstraight_b = $&open
-alter rexchange_a = $&short
-alter rexchange_b = $&short
+alter rwlr_on = $&open
+alter rwlr_off = $&short
+alter rwlx_on = $&short
+alter rwlx_off = $&open
 dc vgra -40m 40m 0.25m
 let difference = v(bla) - v(blb)
 meas dc crossing when difference=0

@@ -14,6 +14,7 @@ set ref_l 8.33
 set casc_w 4.0
 set casc_l 0.5
 set casc_fingers 2
+set exchange_offset 3.2
 
 # Tail sink and bleed replica
 set tail_units 10
@@ -399,7 +400,7 @@ proc column {top} {
 # drains cross in the channel on two levels each: NA is the left of a and all of b, NB
 # the right of a and all of c.
 proc refpair {top} {
-    global ref_w ref_l casc_w casc_l casc_fingers level_pitch shield_x bla_x blb_x
+    global ref_w ref_l casc_w casc_l casc_fingers exchange_offset level_pitch shield_x bla_x blb_x
     set lp $level_pitch
     set half [expr {$ref_l / 2.0 + 0.145 + $ref_l / 2.0 + 0.29}]
     set gr_x [expr {$half + 1.3}]
@@ -421,20 +422,31 @@ proc refpair {top} {
         }
         lassign [unit $x $y_casc nfet_01v8_lvt $cw $casc_l $casc_fingers down WLR $nets refw refc] w_pad
     }
+    # The exchanged cascodes sit outside the straight ones, each with its drain on the lane's
+    # bit line and its sources on the other side's full-width level (c for NB, b for NA).
+    foreach x [list [expr {$bla_x - $exchange_offset}] [expr {$blb_x + $exchange_offset}]] side {A B} source {NBc NAb} {
+        set nets {}
+        for {set k 0} {$k <= $casc_fingers} {incr k} {
+            lappend nets [expr {$k % 2 ? "BL$side" : $source}]
+        }
+        unit $x $y_casc nfet_01v8_lvt $cw $casc_l $casc_fingers down WLX $nets refw refc
+    }
     set w1 [expr {$w_pad - $lp}]
-    set y_bottom [expr {$w1 - 0.5 - $ref_w / 2.0}]
+    set w2 [expr {$w1 - $lp}]
+    set y_bottom [expr {$w2 - 0.5 - $ref_w / 2.0}]
     lassign [unit 0 $y_bottom nfet_01v8 $ref_w $ref_l 2 down {GRB GRA} {NBc ^ NAb} refu refc] u_pad
     set u1 [expr {$u_pad - $lp}]
     set u2 [expr {$u1 - $lp}]
     channel reft [list GRA $t1 GRB $t1] [list GRA [expr {-$gr_x}] via2 GRB $gr_x via2]
     channel refc [list NA $a NB $a NAb $b NBc $c BLA $d BLB $d] [list BLA $bla_x via2 BLB $blb_x via2]
-    channel refw [list WLR $w1] [list WLR $pin_x end]
+    channel refw [list WLR $w1 WLX $w2] [list WLR $pin_x end WLX $pin_x end]
     channel refu [list GRB $u1 GRA $u2] [list GRA [expr {-$gr_x}] via2 GRB $gr_x via2]
     vert [expr {-$gr_x}] $t1 $u2
     vert $gr_x $t1 $u1
     pin GRA m3 [expr {-$gr_x}] $t1
     pin GRB m3 $gr_x $t1
     pin WLR m2 $pin_x $w1
+    pin WLX m2 $pin_x $w2
     set ring_top [expr {$top - 0.3}]
     set ring_bottom [expr {$u2 - 0.8}]
     ring p [expr {-$ring_x}] $ring_bottom $ring_x $ring_top

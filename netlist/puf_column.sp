@@ -1,4 +1,4 @@
-.subckt puf_column BLA BLB CS GA GB GRA GRB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLR VSS
+.subckt puf_column BLA BLB CS GA GB GRA GRB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLR WLX VSS
 
 * CELLS
 Xcell0 BLA BLB GA GB WL0 CS VSS puf_cell
@@ -19,6 +19,6 @@ Xcell14 BLA BLB GA GB WL14 CS VSS puf_cell
 Xcell15 BLA BLB GA GB WL15 CS VSS puf_cell
 
 * REFERENCE PAIR
-Xref BLA BLB GRA GRB WLR CS VSS puf_refpair
+Xref BLA BLB GRA GRB WLR WLX CS VSS puf_refpair
 
 .ends puf_column

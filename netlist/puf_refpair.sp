@@ -1,4 +1,4 @@
-.subckt puf_refpair BLA BLB GRA GRB WLR CS VSS
+.subckt puf_refpair BLA BLB GRA GRB WLR WLX CS VSS
 
 * CROSS-QUAD PAIR
 * Units A1 B1 over B2 A2, so each device lies on one diagonal, and two units give each
@@ -21,5 +21,13 @@ XMCA1 BLA WLR NA VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.
 XMCA2 BLA WLR NA VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
 XMCB1 BLB WLR NB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
 XMCB2 BLB WLR NB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
+
+* EXCHANGED CASCODES
+* The same cascodes again with the drains crossed, so a search read through them sees the
+* pair's own offset with its sign turned, and the mean of the two searches cancels it.
+XMXA1 BLB WLX NA VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMXA2 BLB WLX NA VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMXB1 BLA WLX NB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMXB2 BLA WLX NB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
 
 .ends puf_refpair

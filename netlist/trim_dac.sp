@@ -1,4 +1,4 @@
-.subckt trim_dac IDA IDB CODE0 CODE1 CODE2 CODE3 CODE4 CAL NBIAS VDD VSS
+.subckt trim_dac IDA IDB CODE0 CODE1 CODE2 CODE3 CODE4 CAL END NBIAS VDD VSS
 
 * REFERENCE
 * One 1 uA unit of the bias diode feeds a local diode of 28 sink units, so I_u = 36 nA, an LSB
@@ -100,5 +100,15 @@ XMSB4 IDB CODEB4 S4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * One more unit on IDB while CAL is high turns the search's truncation into rounding.
 XMSC SC DREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSCB IDB CAL SC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* END-CHECK SINK
+* Two more units, one LSB, past whichever end CODE4 points to while END is high: on IDA at
+* code 31 and on IDB at code 0. The end check reads against this, so a die within an LSB of
+* the range is not flagged.
+XMSE0 SE DREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSE1 SE DREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSEN NE END SE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSEA IDA CODE4 NE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSEB IDB CODEB4 NE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends trim_dac

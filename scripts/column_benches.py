@@ -30,7 +30,7 @@ CAL_CYCLES = 52                # reset release to the first read, three cycles a
 ENROL_CYCLES = 66              # ENROL's edge to ENROL_DONE: 32 reads of two cycles, start and end
 KEY_CYCLES = 49                # KEYRD's edge to KEY_VALID with every cell kept, three cycles a cell
 SKEW_CODE = {"none": 0, "plus": 1, "minus": 2}
-WAVES = ["clk", "rst_n", "cal_done", "dvalid", "dout", "lclk", "sa", "bla", "blb"] + [
+WAVES = ["clk", "rst_n", "cal_done", "cal_fail", "refused", "dvalid", "dout", "lclk", "sa", "bla", "blb"] + [
     f"wl{cell}" for cell in range(16)]
 ENROL_WAVES = (["clk", "cal_done", "lclk", "enrol_done", "key_valid"] + [f"mask{cell}" for cell in range(16)]
                + [f"key{cell}" for cell in range(16)])
@@ -52,8 +52,9 @@ class Read:
 
 @dataclass
 class Phase:
-    injected_mv: float                     # GRA - GRB during this calibration
+    bench_na: float                        # drawn from BLA (positive) or BLB (negative) throughout
     reads: list = field(default_factory=list)
+    failing: bool = False                  # CAL_FAIL expected, and every read refused
 
 
 # SCHEDULES
@@ -85,14 +86,21 @@ def enrol_timeline():
 RAMP_CELL = 5
 RAMP_HALF_MV = 2.25
 RAMP_STEP_MV = 0.25
+# A current drawn from one bit line stands for the amplifier's offset, since the exchanged
+# searches cancel anything put at the reference pair's gates. 72 nA on one side is about an
+# LSB (one unit moved from IDB to IDA), so these are about +6 and -9 mV at the gates, and the
+# last lies well past the end of the range.
+BENCH_NA = (400.0, -600.0)
+FAILING_NA = 2500.0
 
 
 def cal_schedule():
     phases = []
-    for injected in (6.3, -9.7):
-        steps = int(round(2 * RAMP_HALF_MV / RAMP_STEP_MV)) + 1
-        ramp = injected + np.linspace(-RAMP_HALF_MV, RAMP_HALF_MV, steps)
-        phases.append(Phase(injected, [Read(RAMP_CELL, gates_mv=float(v)) for v in ramp]))
+    steps = int(round(2 * RAMP_HALF_MV / RAMP_STEP_MV)) + 1
+    for bench in BENCH_NA:
+        ramp = np.linspace(-RAMP_HALF_MV, RAMP_HALF_MV, steps)
+        phases.append(Phase(bench, [Read(RAMP_CELL, gates_mv=float(v)) for v in ramp]))
+    phases.append(Phase(FAILING_NA, [Read(RAMP_CELL, judged=False)] * 2, failing=True))
     return phases
 
 
@@ -101,7 +109,7 @@ BENCHES = ["read", "cal", "enrol"]
 
 TITLES = {
     "read": "bakpuf read: +3 mV and -3 mV at each cell's gates after calibration",
-    "cal": "bakpuf cal: calibration against offsets injected at the reference pair",
+    "cal": "bakpuf cal: calibration against a bench current on one bit line, in and past the trim range",
     "enrol": "bakpuf enrol: enrolment and key read-out of cells with known bench offsets",
 }
 
@@ -136,12 +144,12 @@ def stimulus(phases):
                 ["rst_n", "rd", "addr0", "addr1", "addr2", "addr3", "skew0", "skew1"]}
     controls["en"] = Pwl(1)
     gate_a, gate_b = Pwl(0.0), Pwl(0.0)
-    ref_a, ref_b = Pwl(phases[0].injected_mv / 2), Pwl(-phases[0].injected_mv / 2)
+    bench_a, bench_b = Pwl(max(phases[0].bench_na, 0.0)), Pwl(max(-phases[0].bench_na, 0.0))
     for phase, (release, read_edges) in zip(phases, plan):
         # reset: low from the previous phase's end, high half a cycle before the release edge
         controls["rst_n"].set(edge(release - RESET_CYCLES) - PERIOD / 2, 0)
-        ref_a.set(edge(release - RESET_CYCLES), phase.injected_mv / 2)
-        ref_b.set(edge(release - RESET_CYCLES), -phase.injected_mv / 2)
+        bench_a.set(edge(release - RESET_CYCLES), max(phase.bench_na, 0.0))
+        bench_b.set(edge(release - RESET_CYCLES), max(-phase.bench_na, 0.0))
         controls["rst_n"].set(edge(release) - PERIOD / 2, 1)
         for read, n in zip(phase.reads, read_edges):
             launch = edge(n) - PERIOD / 2
@@ -154,7 +162,7 @@ def stimulus(phases):
             gate_a.set(edge(n), read.common_mv + read.gates_mv / 2)
             gate_b.set(edge(n), read.common_mv - read.gates_mv / 2)
         controls["rd"].set(edge(read_edges[-1]) + PERIOD / 2, 0)
-    return controls, (gate_a, gate_b, ref_a, ref_b), edge(cycles)
+    return controls, (gate_a, gate_b, bench_a, bench_b), edge(cycles)
 
 
 def enrol_stimulus():
@@ -179,11 +187,14 @@ def gate_sources(bench):
                  "vref_a gra gr 0",
                  "vref_b grb gr 0"]
         return controls, lines, stop
-    controls, (gate_a, gate_b, ref_a, ref_b), stop = stimulus(SCHEDULES[bench]())
+    controls, (gate_a, gate_b, bench_a, bench_b), stop = stimulus(SCHEDULES[bench]())
     lines = [f"vgate_a gac ga {millivolts(gate_a)}",
              f"vgate_b gbc gb {millivolts(gate_b)}",
-             f"vref_a gra gr {millivolts(ref_a)}",
-             f"vref_b grb gr {millivolts(ref_b)}"]
+             "vref_a gra gr 0",
+             "vref_b grb gr 0"]
+    if bench == "cal":
+        lines += [f"ibench_a xdut.bla 0 {nanoamps(bench_a)}",
+                  f"ibench_b xdut.blb 0 {nanoamps(bench_b)}"]
     return controls, lines, stop
 
 
@@ -221,8 +232,8 @@ def deck(bench):
         waves = ["v(clk)", "v(cal_done)", "v(lclk)", "v(enrol_done)", "v(key_valid)"] + [
             f"v(mask{i})" for i in range(16)] + [f"v(key{i})" for i in range(16)]
     else:
-        waves = ["v(clk)", "v(rst_n)", "v(cal_done)", "v(dvalid)", "v(dout)", "v(lclk)", "v(sa)",
-                 "v(xdut.bla)", "v(xdut.blb)"] + [f"v(xdut.wl{i})" for i in range(16)]
+        waves = ["v(clk)", "v(rst_n)", "v(cal_done)", "v(cal_fail)", "v(refused)", "v(dvalid)", "v(dout)",
+                 "v(lclk)", "v(sa)", "v(xdut.bla)", "v(xdut.blb)"] + [f"v(xdut.wl{i})" for i in range(16)]
     lines = [
         TITLES[bench],
         "* Written by scripts/column_benches.py from its schedule; edit that, not this deck.",
@@ -283,6 +294,10 @@ def millivolts(pwl):
     return wrapped([f"{t * 1e9:.3f}n {v:.4f}m" for t, v in pwl.points])
 
 
+def nanoamps(pwl):
+    return wrapped([f"{t * 1e9:.3f}n {v:.4f}n" for t, v in pwl.points])
+
+
 # FIGURES
 
 def read_results(directory, bench):
@@ -291,16 +306,18 @@ def read_results(directory, bench):
     plan, _ = timeline(phases)
     time, wave = pm.read_wrdata(Path(directory) / "waves.txt", WAVES)
     vdd = float(np.max(wave["clk"]))
-    scheduled = [n for _, edges in plan for n in edges]
+    scheduled = [n for phase, (_, edges) in zip(phases, plan) if not phase.failing for n in edges]
+    refused = [n for phase, (_, edges) in zip(phases, plan) if phase.failing for n in edges]
     # DVALID is sampled once a cycle, half a cycle after each edge
     cycles = np.arange(int((time[-1] - FIRST_EDGE) / PERIOD))
     valid = pm.logic(pm.sample(time, wave["dvalid"], edge(cycles) + PERIOD / 2), vdd)
     answered = set((cycles[valid == 1] - READ_CYCLES).tolist())
-    if answered != set(scheduled):
+    served = answered & set(refused)
+    if answered - served != set(scheduled):
         raise pm.MeasureError(f"{len(answered)} reads came back, {len(scheduled)} were made, "
                               f"{len(answered ^ set(scheduled))} cycles differ")
     results = []
-    flat = [(phase, read) for phase in phases for read in phase.reads]
+    flat = [(phase, read) for phase in phases if not phase.failing for read in phase.reads]
     for (phase, read), n in zip(flat, scheduled):
         bit = int(pm.logic(pm.sample(time, wave["dout"], edge(n + READ_CYCLES) + PERIOD / 2), vdd)[0])
         word_line = wave[f"wl{read.cell}"]
@@ -316,11 +333,11 @@ def read_results(directory, bench):
         results.append({"phase": phase, "read": read, "bit": bit, "edge": n,
                         "t_select": selected,
                         "t_decided": decided[0] if decided.size else None})
-    return results, time, wave, plan, vdd, phases
+    return results, time, wave, plan, vdd, phases, len(served)
 
 
 def read_figures(directory):
-    results, time, wave, _, vdd, _ = read_results(directory, "read")
+    results, time, wave, _, vdd, _, _ = read_results(directory, "read")
     judged = [r for r in results if r["read"].judged]
     errors = sum(r["bit"] != r["read"].expected for r in judged)
     times = []
@@ -372,8 +389,8 @@ def decision_common(time, wave, reads, vdd):
     return float(np.min(pm.sample(time, common, decision_times(time, wave, reads, vdd))))
 
 
-def ramp_residual(inputs, bits, injected_mv):
-    """Flip point of a rising ramp less the injected offset.
+def ramp_residual(inputs, bits, injected_mv=0.0):
+    """Flip point of a rising ramp less the offset it is scored against.
 
     A ramp that never flips puts the flip point beyond its end, so the residual is given as
     half a step past that end, a bound on its size that keeps its sign.
@@ -389,19 +406,26 @@ def ramp_residual(inputs, bits, injected_mv):
 
 
 def cal_figures(directory):
-    results, time, wave, plan, vdd, phases = read_results(directory, "cal")
+    """The calibration's cycles and a cell's flip point against zero after each calibration in
+    range, and for every phase whether CAL_FAIL and REFUSED came as expected. A read served
+    while CAL_FAIL is set counts as a status error."""
+    results, time, wave, plan, vdd, phases, served = read_results(directory, "cal")
     done = pm.crossings(time, wave["cal_done"], vdd / 2, rising=True)
-    cycles, residuals = [], []
-    for phase, (release, _) in zip(phases, plan):
+    cycles, residuals, status_errors = [], [], served
+    for phase, (release, read_edges) in zip(phases, plan):
         after = done[done > edge(release) - PERIOD / 2]
         if after.size == 0:
             raise pm.MeasureError(f"calibration after edge {release} never finished")
         cycles.append(int(np.ceil((after[0] - edge(release)) / PERIOD - 1e-3)))
-        ramp = [r for r in results if r["phase"] is phase]
-        residuals.append(ramp_residual([r["read"].gates_mv for r in ramp], [r["bit"] for r in ramp],
-                                       phase.injected_mv))
+        failed = int(pm.logic(pm.sample(time, wave["cal_fail"], after[0] + PERIOD / 2), vdd)[0])
+        refused = int(pm.logic(pm.sample(time, wave["refused"], edge(read_edges[-1] + 1) + PERIOD / 2), vdd)[0])
+        status_errors += (failed != phase.failing) + (refused != phase.failing)
+        if not phase.failing:
+            ramp = [r for r in results if r["phase"] is phase]
+            residuals.append(ramp_residual([r["read"].gates_mv for r in ramp], [r["bit"] for r in ramp]))
     return {"cycles": max(cycles), "offset_abs_mv": pm.worst_abs(residuals),
-            "residual_first_mv": residuals[0], "residual_second_mv": residuals[1]}
+            "residual_first_mv": residuals[0], "residual_second_mv": residuals[1],
+            "status_errors": status_errors}
 
 
 def enrol_words(time, wave):

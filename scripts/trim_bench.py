@@ -104,21 +104,25 @@ def trim_figures(flips):
 
     With a the offset that the amplifier and DAC leave for a matched cell (positive favours
     side A) and x the reference pair's own, the straight flip point is -(x + a) and the
-    exchanged one is a - x. The search reads the pair straight at zero input, so it nulls
-    x + a and leaves a = -x to the cells. x does not depend on the code (within 0.04 mV over
-    every code in 12 mismatch samples at slow_cold), so the drains are exchanged at three
-    codes only and their spread is reported.
+    exchanged one, through the second cascode pair, is a - x. x does not depend on the code
+    (within 0.04 mV over every code in 12 mismatch samples at slow_cold), so the pair is read
+    exchanged at three codes only and their spread is reported. The two cascode pairs differ
+    by their own mismatch, which enters x and the exchanged x alike at the pair's output
+    resistance, and the mean of the two stands for both.
     """
     straight, exchanged = flips["straight"], flips["exchanged"]
     reference_pairs = np.array([-(straight[code] + exchanged[code]) / 2 for code in EXCHANGED_CODES])
     reference_pair = float(np.mean(reference_pairs))
     offset = -straight - reference_pair
 
-    # The search reads the pair straight at zero input with CAL high, and CAL only adds a
-    # fixed current on side B, so its shift at the start code holds for every code.
+    # The searches read the pair at zero input with CAL high, straight and then exchanged, and
+    # CAL only adds a fixed current on side B, so its shift at the start code holds for every
+    # code. The mean of the two codes is applied with CAL as its last bit.
     cal_shift = flips["cal"] - straight[START_CODE]
-    during_search = -straight - cal_shift
-    searched = pm.replay_search(during_search)
+    first = pm.replay_search(-straight - cal_shift)
+    second = pm.replay_search(-straight - 2 * reference_pair - cal_shift)
+    searched = (first + second + 1) // 2
+    residual = offset[searched] - (cal_shift if (first + second) % 2 else 0.0)
 
     # The DC crossing of the bit lines leaves out the latch, so the rest of the offset at the
     # start code is the latch's, referred to the gates through the preamplifier.
@@ -130,9 +134,10 @@ def trim_figures(flips):
         "offset_after_abs_mv": abs(offset[best]),
         "offset_before_abs_mv": abs(0.5 * (offset[START_CODE - 1] + offset[START_CODE])),
         "offset_before_mv": 0.5 * (offset[START_CODE - 1] + offset[START_CODE]),
-        "search_residual_abs_mv": abs(offset[searched]),
+        "search_residual_abs_mv": abs(residual),
         "best_code": best,
         "search_code": searched,
+        "search_codes_apart": abs(first - second),
         "lsb_mv": (offset[-1] - offset[0]) / (CODES - 1),
         "step_min_mv": steps.min(),
         "step_max_mv": steps.max(),

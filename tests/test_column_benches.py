@@ -96,11 +96,17 @@ def test_read_schedule_expects_the_sign():
     assert {abs(r.gates_mv) for r in reads} == {3.0}
 
 
-def test_cal_ramps_cross_the_injected_offset():
-    for phase in cb.cal_schedule():
+def test_cal_ramps_cross_zero():
+    phases = cb.cal_schedule()
+    for phase in phases:
+        if phase.failing:
+            assert not any(r.judged for r in phase.reads)
+            continue
         ramp = [r.gates_mv for r in phase.reads]
-        assert min(ramp) < phase.injected_mv < max(ramp)
+        assert min(ramp) < 0.0 < max(ramp)
         assert ramp == sorted(ramp)
+    assert {p.bench_na > 0 for p in phases if not p.failing} == {True, False}
+    assert sum(p.failing for p in phases) == 1
 
 
 # CALIBRATION RAMP

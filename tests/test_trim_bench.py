@@ -55,3 +55,13 @@ def test_garbled_line_fails():
 def test_missing_count_fails():
     with pytest.raises(pm.MeasureError, match="undecided"):
         tb.parse_flips(log_text(drop=-1))
+
+
+@pytest.mark.parametrize("amplifier_mv, pair_mv", [(-1.0, 0.4), (2.3, -1.5), (0.2, 1.2), (-6.0, -0.9)])
+def test_pair_offset_cancelled(amplifier_mv, pair_mv):
+    """The straight and exchanged searches straddle the amplifier's offset, so the mean code
+    leaves no more than half an LSB whatever the pair's own offset."""
+    figures = tb.trim_figures(tb.parse_flips(log_text(amplifier_mv, pair_mv)))
+    assert figures["search_residual_abs_mv"] <= 0.5 * 1.1 + 1e-6
+    if abs(pair_mv) > 0.55:
+        assert figures["search_codes_apart"] >= 1
