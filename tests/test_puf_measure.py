@@ -126,18 +126,20 @@ def test_replay_needs_every_code():
 # TRIM BENCH
 
 def trim_log(straight, exchanged, cal, undecided=0, static=(0.9, 1.1)):
+    """A log as benches/trim.sp echoes it: connection 0 straight, 1 exchanged, 2 CAL high."""
     lines = ["Circuit: bakpuf trim", "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000"]
-    lines += [f"flip straight {code} {value * 1e-3:.6g}" for code, value in enumerate(straight)]
-    lines += [f"flip exchanged {code} {exchanged[code] * 1e-3:.6g}" for code in tb.EXCHANGED_CODES]
-    lines += [f"flip cal {tb.START_CODE} {cal * 1e-3:.6g}", f"undecided {undecided}"]
-    lines += [f"flip dc_straight {tb.START_CODE} {static[0] * 1e-3:.6g}",
-              f"flip dc_exchanged {tb.START_CODE} {static[1] * 1e-3:.6g}"]
+    lines += [f"flip 0 {code} {value * 1e-3:.6g}" for code, value in enumerate(straight)]
+    lines += [f"flip 1 {code} {exchanged[code] * 1e-3:.6g}" for code in tb.EXCHANGED_CODES]
+    lines += [f"flip 2 {tb.START_CODE} {cal * 1e-3:.6g}"]
+    lines += [f"crossing            =  {static[0] * 1e-3:.6e}", f"crossing 0 {static[0] * 1e-3:.6g}",
+              f"crossing            =  {static[1] * 1e-3:.6e}", f"crossing 1 {static[1] * 1e-3:.6g}",
+              f"undecided {undecided}"]
     return "\n".join(lines) + "\n"
 
 
 def trim_case():
     """Offsets of 1 mV a code crossing zero between codes 15 and 16, and a reference pair
-    mismatch of -0.9 mV, which moves the search one code away from the best one."""
+    mismatch of -0.9 mV, which would move a straight search alone one code away from the best one."""
     codes = np.arange(32)
     offset = (codes - 15.5) + 0.3
     pair = -0.9
@@ -160,7 +162,7 @@ def test_parse_flips_known_answer():
 def test_parse_flips_refuses_garbled_lines():
     straight, exchanged, cal = trim_case()
     text = trim_log(straight, exchanged, cal)
-    for bad in ("flip straight 3 oops", "flip sideways 3 0.001", "flip straight 32 0.001", "flip straight 3"):
+    for bad in ("flip 0 3 oops", "flip 5 3 0.001", "flip 0 32 0.001", "flip 0 3", "crossing 4 0.001"):
         with pytest.raises(pm.MeasureError):
             tb.parse_flips(text + bad + "\n")
 
@@ -169,13 +171,13 @@ def test_parse_flips_refuses_missing_or_doubtful_flips():
     straight, exchanged, cal = trim_case()
     text = trim_log(straight, exchanged, cal)
     with pytest.raises(pm.MeasureError):
-        tb.parse_flips(text.replace(f"flip exchanged {tb.START_CODE} ", f"flap exchanged {tb.START_CODE} "))
+        tb.parse_flips(text.replace(f"flip 1 {tb.START_CODE} ", f"flap 1 {tb.START_CODE} "))
     with pytest.raises(pm.MeasureError):
-        tb.parse_flips(text.replace(f"flip cal {tb.START_CODE}", "flip cal 3"))
+        tb.parse_flips(text.replace(f"flip 2 {tb.START_CODE}", "flip 2 3"))
     with pytest.raises(pm.MeasureError):
         tb.parse_flips(text.replace("undecided 0", ""))
     with pytest.raises(pm.MeasureError):
-        tb.parse_flips(text.replace(f"flip dc_exchanged {tb.START_CODE}", "flip dc_exchanged 3"))
+        tb.parse_flips(text.replace("crossing 1 ", "crossed 1 "))
     with pytest.raises(pm.MeasureError):
         tb.parse_flips(trim_log(straight, exchanged, cal, undecided=2))
     edge = straight.copy()
@@ -192,8 +194,10 @@ def test_trim_figures_known_answer():
     assert figures["best_code"] == 15
     assert figures["offset_before_abs_mv"] == pytest.approx(0.3)
     assert figures["offset_before_mv"] == pytest.approx(0.3)
-    assert figures["search_code"] == 16
-    assert figures["search_residual_abs_mv"] == pytest.approx(0.8)
+    # the straight search alone ends on code 16 (0.8 mV), and the exchanged one cancels the pair
+    assert figures["search_code"] == 15
+    assert figures["search_residual_abs_mv"] == pytest.approx(0.2)
+    assert figures["search_codes_apart"] == 2
     assert figures["lsb_mv"] == pytest.approx(1.0)
     assert figures["reference_pair_mv"] == pytest.approx(-0.9)
     assert figures["reference_pair_spread_mv"] == pytest.approx(0.0, abs=1e-9)
@@ -205,25 +209,30 @@ def test_trim_figures_known_answer():
 
 
 def test_simulation_errors_are_found():
-    clean = "Circuit: bakpuf trim\nflip straight 0 0.0123\nNote: Simulation executed from .control section\n"
+    clean = "Circuit: bakpuf trim\nflip 0 0 0.0123\nNote: Simulation executed from .control section\n"
     assert tb.simulation_errors(clean) == []
     for line in ("could not find a valid modelname", "Error: unknown subckt: xladder",
                  " meas tran decision find v(dout) at=10n failed!", "doAnalyses: TRAN:  Timestep too small"):
         assert tb.simulation_errors(clean + line + "\n") == [line]
 
 
-def test_includes_take_every_block_from_the_supplied_netlist(tmp_path):
+def test_run_folder_takes_every_block_from_the_supplied_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".subckt {cell} A B\n.ends\n" for cell in tb.CELLS))
-    lines = tb.includes(tmp_path / "header.spice", netlist)
-    assert len(lines) == 2 and lines[1].endswith("cells.spice")
+    (tmp_path / "header.spice").write_text("* header\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    tb.run_folder(run, tmp_path / "header.spice", netlist)
+    assert (run / "blocks.spice").resolve() == netlist.resolve()
+    assert (run / "models.spice").resolve() == (tmp_path / "header.spice").resolve()
+    assert (run / "trim.sp").read_text() == tb.DECK.read_text()
 
 
-def test_includes_fail_for_a_block_only_inside_a_drawn_cell(tmp_path):
+def test_run_folder_fails_for_a_block_only_inside_a_drawn_cell(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".subckt {cell} A B\n.ends\n" for cell in tb.CELLS if cell != "sa_latch"))
     with pytest.raises(pm.MeasureError):
-        tb.includes(tmp_path / "header.spice", netlist)
+        tb.run_folder(tmp_path, tmp_path / "header.spice", netlist)
 
 
 def test_trim_figures_reference_pair_from_three_codes():
