@@ -1,4 +1,4 @@
-bakpuf cal: calibration against a bench current on one bit line, in and past the trim range
+bakpuf cal: calibration against a bench current on one bit line
 * Written by scripts/column_benches.py from its schedule; edit that, not this deck.
 .include benches/bakpuf_harness.sp
 .include benches/puf_ctrl_cosim.sp
@@ -13,18 +13,17 @@ rbias_source vdd ibias 1g
 * CLOCK AND CONTROLS
 vclk clk_source 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
 rclk clk_source clk 100
-vrst_n rst_n_source 0 pwl(0.000n 0 150.000n 0 150.200n {vdd} 5350.000n {vdd} 5350.200n 0 5500.000n 0
-+ 5500.200n {vdd} 10700.000n {vdd} 10700.200n 0 10850.000n 0 10850.200n {vdd})
+vrst_n rst_n_source 0 pwl(0.000n 0 150.000n 0 150.200n {vdd} 5050.000n {vdd} 5050.200n 0 5200.000n 0
++ 5200.200n {vdd})
 rrst_n rst_n_source rst_n 100
-vrd rd_source 0 pwl(0.000n 0 3350.000n 0 3350.200n {vdd} 5200.000n {vdd} 5200.200n 0 8700.000n 0
-+ 8700.200n {vdd} 10550.000n {vdd} 10550.200n 0 14050.000n 0 14050.200n {vdd} 14200.000n {vdd}
-+ 14200.200n 0)
+vrd rd_source 0 pwl(0.000n 0 3050.000n 0 3050.200n {vdd} 4900.000n {vdd} 4900.200n 0 8100.000n 0
++ 8100.200n {vdd} 9950.000n {vdd} 9950.200n 0)
 rrd rd_source rd 100
-vaddr0 addr0_source 0 pwl(0.000n 0 3350.000n 0 3350.200n {vdd})
+vaddr0 addr0_source 0 pwl(0.000n 0 3050.000n 0 3050.200n {vdd})
 raddr0 addr0_source addr0 100
 vaddr1 addr1_source 0 pwl(0.000n 0)
 raddr1 addr1_source addr1 100
-vaddr2 addr2_source 0 pwl(0.000n 0 3350.000n 0 3350.200n {vdd})
+vaddr2 addr2_source 0 pwl(0.000n 0 3050.000n 0 3050.200n {vdd})
 raddr2 addr2_source addr2 100
 vaddr3 addr3_source 0 pwl(0.000n 0)
 raddr3 addr3_source addr3 100
@@ -48,45 +47,43 @@ xctrl clk rst_n en rd addr0 addr1 addr2 addr3 skew0 skew1 0 0
 
 * COLUMN WITH BENCH OFFSETS
 xdut vdd 0 ibias en norm skp skn wlin0 wlin1 wlin2 wlin3 wlin4 wlin5 wlin6 wlin7 wlin8 wlin9 wlin10 wlin11 wlin12 wlin13 wlin14 wlin15 wlin16 wlin17 code0 code1 code2 code3 code4 cal end lclk sa ga gb gr gac gbc gra grb bakpuf_harness
-vgate_a gac ga pwl(0.000n 0.0000m 3375.000n 0.0000m 3375.200n -1.1250m 3475.000n -1.1250m 3475.200n -1.0000m 3575.000n -1.0000m
-+ 3575.200n -0.8750m 3675.000n -0.8750m 3675.200n -0.7500m 3775.000n -0.7500m 3775.200n -0.6250m 3875.000n -0.6250m
-+ 3875.200n -0.5000m 3975.000n -0.5000m 3975.200n -0.3750m 4075.000n -0.3750m 4075.200n -0.2500m 4175.000n -0.2500m
-+ 4175.200n -0.1250m 4275.000n -0.1250m 4275.200n 0.0000m 4375.000n 0.0000m 4375.200n 0.1250m 4475.000n 0.1250m
-+ 4475.200n 0.2500m 4575.000n 0.2500m 4575.200n 0.3750m 4675.000n 0.3750m 4675.200n 0.5000m 4775.000n 0.5000m
-+ 4775.200n 0.6250m 4875.000n 0.6250m 4875.200n 0.7500m 4975.000n 0.7500m 4975.200n 0.8750m 5075.000n 0.8750m
-+ 5075.200n 1.0000m 5175.000n 1.0000m 5175.200n 1.1250m 8725.000n 1.1250m 8725.200n -1.1250m 8825.000n -1.1250m
-+ 8825.200n -1.0000m 8925.000n -1.0000m 8925.200n -0.8750m 9025.000n -0.8750m 9025.200n -0.7500m 9125.000n -0.7500m
-+ 9125.200n -0.6250m 9225.000n -0.6250m 9225.200n -0.5000m 9325.000n -0.5000m 9325.200n -0.3750m 9425.000n -0.3750m
-+ 9425.200n -0.2500m 9525.000n -0.2500m 9525.200n -0.1250m 9625.000n -0.1250m 9625.200n 0.0000m 9725.000n 0.0000m
-+ 9725.200n 0.1250m 9825.000n 0.1250m 9825.200n 0.2500m 9925.000n 0.2500m 9925.200n 0.3750m 10025.000n 0.3750m
-+ 10025.200n 0.5000m 10125.000n 0.5000m 10125.200n 0.6250m 10225.000n 0.6250m 10225.200n 0.7500m 10325.000n 0.7500m
-+ 10325.200n 0.8750m 10425.000n 0.8750m 10425.200n 1.0000m 10525.000n 1.0000m 10525.200n 1.1250m 14075.000n 1.1250m
-+ 14075.200n 0.0000m)
-vgate_b gbc gb pwl(0.000n 0.0000m 3375.000n 0.0000m 3375.200n 1.1250m 3475.000n 1.1250m 3475.200n 1.0000m 3575.000n 1.0000m
-+ 3575.200n 0.8750m 3675.000n 0.8750m 3675.200n 0.7500m 3775.000n 0.7500m 3775.200n 0.6250m 3875.000n 0.6250m
-+ 3875.200n 0.5000m 3975.000n 0.5000m 3975.200n 0.3750m 4075.000n 0.3750m 4075.200n 0.2500m 4175.000n 0.2500m
-+ 4175.200n 0.1250m 4275.000n 0.1250m 4275.200n 0.0000m 4375.000n 0.0000m 4375.200n -0.1250m 4475.000n -0.1250m
-+ 4475.200n -0.2500m 4575.000n -0.2500m 4575.200n -0.3750m 4675.000n -0.3750m 4675.200n -0.5000m 4775.000n -0.5000m
-+ 4775.200n -0.6250m 4875.000n -0.6250m 4875.200n -0.7500m 4975.000n -0.7500m 4975.200n -0.8750m 5075.000n -0.8750m
-+ 5075.200n -1.0000m 5175.000n -1.0000m 5175.200n -1.1250m 8725.000n -1.1250m 8725.200n 1.1250m 8825.000n 1.1250m
-+ 8825.200n 1.0000m 8925.000n 1.0000m 8925.200n 0.8750m 9025.000n 0.8750m 9025.200n 0.7500m 9125.000n 0.7500m
-+ 9125.200n 0.6250m 9225.000n 0.6250m 9225.200n 0.5000m 9325.000n 0.5000m 9325.200n 0.3750m 9425.000n 0.3750m
-+ 9425.200n 0.2500m 9525.000n 0.2500m 9525.200n 0.1250m 9625.000n 0.1250m 9625.200n 0.0000m 9725.000n 0.0000m
-+ 9725.200n -0.1250m 9825.000n -0.1250m 9825.200n -0.2500m 9925.000n -0.2500m 9925.200n -0.3750m 10025.000n -0.3750m
-+ 10025.200n -0.5000m 10125.000n -0.5000m 10125.200n -0.6250m 10225.000n -0.6250m 10225.200n -0.7500m 10325.000n -0.7500m
-+ 10325.200n -0.8750m 10425.000n -0.8750m 10425.200n -1.0000m 10525.000n -1.0000m 10525.200n -1.1250m 14075.000n -1.1250m
-+ 14075.200n 0.0000m)
+vgate_a gac ga pwl(0.000n 0.0000m 3075.000n 0.0000m 3075.200n -1.1250m 3175.000n -1.1250m 3175.200n -1.0000m 3275.000n -1.0000m
++ 3275.200n -0.8750m 3375.000n -0.8750m 3375.200n -0.7500m 3475.000n -0.7500m 3475.200n -0.6250m 3575.000n -0.6250m
++ 3575.200n -0.5000m 3675.000n -0.5000m 3675.200n -0.3750m 3775.000n -0.3750m 3775.200n -0.2500m 3875.000n -0.2500m
++ 3875.200n -0.1250m 3975.000n -0.1250m 3975.200n 0.0000m 4075.000n 0.0000m 4075.200n 0.1250m 4175.000n 0.1250m
++ 4175.200n 0.2500m 4275.000n 0.2500m 4275.200n 0.3750m 4375.000n 0.3750m 4375.200n 0.5000m 4475.000n 0.5000m
++ 4475.200n 0.6250m 4575.000n 0.6250m 4575.200n 0.7500m 4675.000n 0.7500m 4675.200n 0.8750m 4775.000n 0.8750m
++ 4775.200n 1.0000m 4875.000n 1.0000m 4875.200n 1.1250m 8125.000n 1.1250m 8125.200n -1.1250m 8225.000n -1.1250m
++ 8225.200n -1.0000m 8325.000n -1.0000m 8325.200n -0.8750m 8425.000n -0.8750m 8425.200n -0.7500m 8525.000n -0.7500m
++ 8525.200n -0.6250m 8625.000n -0.6250m 8625.200n -0.5000m 8725.000n -0.5000m 8725.200n -0.3750m 8825.000n -0.3750m
++ 8825.200n -0.2500m 8925.000n -0.2500m 8925.200n -0.1250m 9025.000n -0.1250m 9025.200n 0.0000m 9125.000n 0.0000m
++ 9125.200n 0.1250m 9225.000n 0.1250m 9225.200n 0.2500m 9325.000n 0.2500m 9325.200n 0.3750m 9425.000n 0.3750m
++ 9425.200n 0.5000m 9525.000n 0.5000m 9525.200n 0.6250m 9625.000n 0.6250m 9625.200n 0.7500m 9725.000n 0.7500m
++ 9725.200n 0.8750m 9825.000n 0.8750m 9825.200n 1.0000m 9925.000n 1.0000m 9925.200n 1.1250m)
+vgate_b gbc gb pwl(0.000n 0.0000m 3075.000n 0.0000m 3075.200n 1.1250m 3175.000n 1.1250m 3175.200n 1.0000m 3275.000n 1.0000m
++ 3275.200n 0.8750m 3375.000n 0.8750m 3375.200n 0.7500m 3475.000n 0.7500m 3475.200n 0.6250m 3575.000n 0.6250m
++ 3575.200n 0.5000m 3675.000n 0.5000m 3675.200n 0.3750m 3775.000n 0.3750m 3775.200n 0.2500m 3875.000n 0.2500m
++ 3875.200n 0.1250m 3975.000n 0.1250m 3975.200n 0.0000m 4075.000n 0.0000m 4075.200n -0.1250m 4175.000n -0.1250m
++ 4175.200n -0.2500m 4275.000n -0.2500m 4275.200n -0.3750m 4375.000n -0.3750m 4375.200n -0.5000m 4475.000n -0.5000m
++ 4475.200n -0.6250m 4575.000n -0.6250m 4575.200n -0.7500m 4675.000n -0.7500m 4675.200n -0.8750m 4775.000n -0.8750m
++ 4775.200n -1.0000m 4875.000n -1.0000m 4875.200n -1.1250m 8125.000n -1.1250m 8125.200n 1.1250m 8225.000n 1.1250m
++ 8225.200n 1.0000m 8325.000n 1.0000m 8325.200n 0.8750m 8425.000n 0.8750m 8425.200n 0.7500m 8525.000n 0.7500m
++ 8525.200n 0.6250m 8625.000n 0.6250m 8625.200n 0.5000m 8725.000n 0.5000m 8725.200n 0.3750m 8825.000n 0.3750m
++ 8825.200n 0.2500m 8925.000n 0.2500m 8925.200n 0.1250m 9025.000n 0.1250m 9025.200n 0.0000m 9125.000n 0.0000m
++ 9125.200n -0.1250m 9225.000n -0.1250m 9225.200n -0.2500m 9325.000n -0.2500m 9325.200n -0.3750m 9425.000n -0.3750m
++ 9425.200n -0.5000m 9525.000n -0.5000m 9525.200n -0.6250m 9625.000n -0.6250m 9625.200n -0.7500m 9725.000n -0.7500m
++ 9725.200n -0.8750m 9825.000n -0.8750m 9825.200n -1.0000m 9925.000n -1.0000m 9925.200n -1.1250m)
 vref_a gra gr 0
 vref_b grb gr 0
-ibench_a xdut.bla 0 pwl(0.000n 400.0000n 5375.000n 400.0000n 5375.200n 0.0000n 10725.000n 0.0000n 10725.200n 2500.0000n)
-ibench_b xdut.blb 0 pwl(0.000n 0.0000n 5375.000n 0.0000n 5375.200n 600.0000n 10725.000n 600.0000n 10725.200n 0.0000n)
+ibench_a xdut.bla 0 pwl(0.000n 400.0000n 5075.000n 400.0000n 5075.200n 0.0000n)
+ibench_b xdut.blb 0 pwl(0.000n 0.0000n 5075.000n 0.0000n 5075.200n 600.0000n)
 
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(cal_done) v(cal_fail) v(refused) v(dvalid) v(dout) v(lclk) v(sa) v(xdut.bla) v(xdut.blb) v(xdut.wl0)
 + v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12)
 + v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
-tran 0.5n 14525.0n 0 2n
+tran 0.5n 10275.0n 0 2n
 wrdata waves.txt v(clk) v(rst_n) v(cal_done) v(cal_fail) v(refused) v(dvalid) v(dout) v(lclk) v(sa) v(xdut.bla) v(xdut.blb) v(xdut.wl0)
 + v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12)
 + v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)

@@ -29,9 +29,9 @@ vskew0 skew0_source 0 pwl(0.000n 0)
 rskew0 skew0_source skew0 100
 vskew1 skew1_source 0 pwl(0.000n 0)
 rskew1 skew1_source skew1 100
-venrol enrol_source 0 pwl(0.000n 0 3350.000n 0 3350.200n {vdd} 3400.000n {vdd} 3400.200n 0)
+venrol enrol_source 0 pwl(0.000n 0 3050.000n 0 3050.200n {vdd} 3100.000n {vdd} 3100.200n 0)
 renrol enrol_source enrol 100
-vkeyrd keyrd_source 0 pwl(0.000n 0 6750.000n 0 6750.200n {vdd} 6800.000n {vdd} 6800.200n 0)
+vkeyrd keyrd_source 0 pwl(0.000n 0 6450.000n 0 6450.200n {vdd} 6500.000n {vdd} 6500.200n 0)
 rkeyrd keyrd_source keyrd 100
 ven en_source 0 pwl(0.000n {vdd})
 ren en_source en 100
@@ -66,7 +66,7 @@ save v(clk) v(cal_done) v(lclk) v(enrol_done) v(key_valid) v(mask0) v(mask1) v(m
 + v(mask7) v(mask8) v(mask9) v(mask10) v(mask11) v(mask12) v(mask13) v(mask14) v(mask15) v(key0) v(key1) v(key2)
 + v(key3) v(key4) v(key5) v(key6) v(key7) v(key8) v(key9) v(key10) v(key11) v(key12) v(key13) v(key14)
 + v(key15) v(cal_fail)
-tran 0.5n 9325.0n 0 2n
+tran 0.5n 9025.0n 0 2n
 wrdata waves.txt v(clk) v(cal_done) v(lclk) v(enrol_done) v(key_valid) v(mask0) v(mask1) v(mask2) v(mask3) v(mask4) v(mask5) v(mask6)
 + v(mask7) v(mask8) v(mask9) v(mask10) v(mask11) v(mask12) v(mask13) v(mask14) v(mask15) v(key0) v(key1) v(key2)
 + v(key3) v(key4) v(key5) v(key6) v(key7) v(key8) v(key9) v(key10) v(key11) v(key12) v(key13) v(key14)

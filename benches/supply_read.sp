@@ -26,23 +26,23 @@ vclk clk_source 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
 rclk clk_source clk 100
 vrst_n rst_n_source 0 pwl(0.000n 0 150.000n 0 150.200n {vdd})
 rrst_n rst_n_source rst_n 100
-vrd rd_source 0 pwl(0.000n 0 2750.000n 0 2750.200n {vdd} 4300.000n {vdd} 4300.200n 0)
+vrd rd_source 0 pwl(0.000n 0 3050.000n 0 3050.200n {vdd} 4600.000n {vdd} 4600.200n 0)
 rrd rd_source rd 100
-vaddr0 addr0_source 0 pwl(0.000n 0 2850.000n 0 2850.200n {vdd} 2950.000n {vdd} 2950.200n 0 3050.000n 0
-+ 3050.200n {vdd} 3150.000n {vdd} 3150.200n 0 3250.000n 0 3250.200n {vdd} 3350.000n {vdd}
-+ 3350.200n 0 3450.000n 0 3450.200n {vdd} 3550.000n {vdd} 3550.200n 0 3650.000n 0
-+ 3650.200n {vdd} 3750.000n {vdd} 3750.200n 0 3850.000n 0 3850.200n {vdd} 3950.000n {vdd}
-+ 3950.200n 0 4050.000n 0 4050.200n {vdd} 4150.000n {vdd} 4150.200n 0 4250.000n 0
-+ 4250.200n {vdd})
+vaddr0 addr0_source 0 pwl(0.000n 0 3150.000n 0 3150.200n {vdd} 3250.000n {vdd} 3250.200n 0 3350.000n 0
++ 3350.200n {vdd} 3450.000n {vdd} 3450.200n 0 3550.000n 0 3550.200n {vdd} 3650.000n {vdd}
++ 3650.200n 0 3750.000n 0 3750.200n {vdd} 3850.000n {vdd} 3850.200n 0 3950.000n 0
++ 3950.200n {vdd} 4050.000n {vdd} 4050.200n 0 4150.000n 0 4150.200n {vdd} 4250.000n {vdd}
++ 4250.200n 0 4350.000n 0 4350.200n {vdd} 4450.000n {vdd} 4450.200n 0 4550.000n 0
++ 4550.200n {vdd})
 raddr0 addr0_source addr0 100
-vaddr1 addr1_source 0 pwl(0.000n 0 2950.000n 0 2950.200n {vdd} 3150.000n {vdd} 3150.200n 0 3350.000n 0
-+ 3350.200n {vdd} 3550.000n {vdd} 3550.200n 0 3750.000n 0 3750.200n {vdd} 3950.000n {vdd}
-+ 3950.200n 0 4150.000n 0 4150.200n {vdd})
+vaddr1 addr1_source 0 pwl(0.000n 0 3250.000n 0 3250.200n {vdd} 3450.000n {vdd} 3450.200n 0 3650.000n 0
++ 3650.200n {vdd} 3850.000n {vdd} 3850.200n 0 4050.000n 0 4050.200n {vdd} 4250.000n {vdd}
++ 4250.200n 0 4450.000n 0 4450.200n {vdd})
 raddr1 addr1_source addr1 100
-vaddr2 addr2_source 0 pwl(0.000n 0 3150.000n 0 3150.200n {vdd} 3550.000n {vdd} 3550.200n 0 3950.000n 0
-+ 3950.200n {vdd})
+vaddr2 addr2_source 0 pwl(0.000n 0 3450.000n 0 3450.200n {vdd} 3850.000n {vdd} 3850.200n 0 4250.000n 0
++ 4250.200n {vdd})
 raddr2 addr2_source addr2 100
-vaddr3 addr3_source 0 pwl(0.000n 0 3550.000n 0 3550.200n {vdd})
+vaddr3 addr3_source 0 pwl(0.000n 0 3850.000n 0 3850.200n {vdd})
 raddr3 addr3_source addr3 100
 vskew0 skew0_source 0 pwl(0.000n 0)
 rskew0 skew0_source skew0 100
@@ -68,7 +68,7 @@ xdut vdd 0 ibias en norm skp skn wlin0 wlin1 wlin2 wlin3 wlin4 wlin5 wlin6 wlin7
 .control
 set num_threads=1
 save i(vsupply) i(vibias) i(vbuffers) v(clk) v(cal_done) v(dvalid) v(lclk) v(cal_fail)
-tran 0.5n 4625.0n 0 2n
+tran 0.5n 4925.0n 0 2n
 let idd = -i(vsupply) + i(vibias)
 wrdata read.txt idd i(vbuffers) v(clk) v(cal_done) v(dvalid) v(lclk) v(cal_fail)
 .endc

@@ -247,6 +247,20 @@ and the front end's operating points taken at every corner.
        two 1.6/3 fingers a side.
      - core_dc with 20 mismatch samples at slow_cold (preamp_gain_mismatch and
        bitline_level_mismatch, each sample)
+   * - A2
+     - The reference pair's own offset (sigma 0.51 mV over 20 samples at slow_cold) reaches
+       every cell, on top of up to half an LSB of rounding, so the 3-sigma die is near 2.2 mV
+       against the 2 mV row, and the trim bench's search residual, which keeps it, has no
+       row. The search also runs with CS 0.18 V higher than a read.
+     - offset_after_cal on silicon
+     - A second cascode pair with crossed drains (WLX), drawn beside the first in the
+       reference pair, and two searches whose mean cancels the pair's offset (G1). The trim
+       bench replays both searches on its 20 samples, with the pair read through each
+       cascode pair, and the worst sample leaves 0.51 mV at a matched cell (schematic). The
+       search still runs at the higher CS, and the replay has no read noise yet. Both are
+       listed as open.
+     - trim bench's 20 samples at slow_cold (search_residual, each sample); LVS of the drawn
+       core with the new cascodes
    * - A3
      - The latch's input pair, its cross-coupled pairs and the reference cascodes are single
        devices in the schematic but two fingers in the layout. The kit bins its models by
@@ -296,8 +310,18 @@ Review of the plan for the column's release
        rises at cycle 55.
      - logic bench cases "pair cancelled, amplifier ... mV, pair ... mV" (eight amplifier and
        pair offsets of both signs, pair offsets up to 11.2 mV against amplifiers of 0.4 mV)
-       and the calibration count in every reset case. The whole-circuit check of the
-       exchanged pair is done elsewhere.
+       and the calibration count in every reset case. On the whole circuit, the cal bench
+       and the trim bench's search_residual (A2).
+   * - G2
+     - Exchanging the pair's drains also cancels the +6.3 mV and -9.7 mV that the cal bench
+       injected at GRA - GRB, so its figure would read the injection back at every corner.
+     - offset_after_cal could no longer be tested
+     - The cal bench draws 400 nA from BLA, then 600 nA from BLB, about +6 and -9 mV at the
+       gates, through the calibration and the ramp, and scores the ramped cell's flip point
+       against zero. A third calibration draws 2.5 uA, well past the range, and expects
+       CAL_FAIL, REFUSED and no served read. The DAC fault is still caught by core_dc's mid-code
+       row.
+     - cal bench at every corner (offset_after_cal, cal_residual, cal_cycles, cal_status)
    * - G3
      - A CAL_FAIL decided by one read at the end code flags dies within half an LSB of the
        end at random, because a single decision there is set by noise.
@@ -306,8 +330,9 @@ Review of the plan for the column's release
        the range, and CAL_FAIL only on a majority that still reads the wrong way. A die
        within an LSB of an end is not flagged.
      - logic bench cases "within an LSB past the end, amplifier 16.2 mV" and "... -16.2 mV"
-       (no CAL_FAIL, reads as normal) and "beyond the end, amplifier ... mV". This row covers
-       the controller's part, and the whole-circuit check of the END sink is done elsewhere.
+       (no CAL_FAIL, reads as normal) and "beyond the end, amplifier ... mV". On the whole
+       circuit, the cal bench's third calibration past the range (cal_status). The replay of
+       the search with the model's read noise is not built yet and is listed as open.
    * - G4
      - With LOCK high, KEYRD still takes MASK_IN from outside, and a dropped cell reads 0, so
        clearing MASK_IN[i] leaves the key unchanged exactly when cell i holds 0. Whoever can
@@ -376,8 +401,9 @@ Review of the controller's requests and ports
        and while it is high RD, ENROL and KEYRD are each refused and set REFUSED. Only RST_N
        or EN low clears it.
      - logic bench cases "beyond the end, amplifier 17.5 mV", "... -17.5 mV", "... 21.7 mV"
-       and "... -19.6 mV", each with a raw read, ENROL and KEYRD refused. The whole-circuit
-       check is done elsewhere.
+       and "... -19.6 mV", each with a raw read, ENROL and KEYRD refused. On the whole
+       circuit, the cal bench's third calibration (2.5 uA from BLA) at every corner
+       (cal_status).
    * - C2
      - EN falling while CLK is high in a read's second cycle gives LCLK a falling edge at
        once, because the latch clock's gate already holds its enable and the synchroniser's

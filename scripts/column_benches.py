@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole-column benches: writes benches/{read,cal,enrol}.sp and turns their waveforms into figures.
+"""Whole-column benches: writes benches/{read,cal,cal_fail,enrol}.sp and turns their waveforms into figures.
 
     column_benches.py write            rewrite the three decks
     column_benches.py figures BENCH    figures of one run, from $SIGNOFF_DIR
@@ -26,7 +26,8 @@ PRINT_STEP = 0.5e-9
 # at tt within 0.003 mV of the 0.5 ns cap while taking a third fewer points.
 LARGEST_STEP = 2e-9
 RESET_CYCLES = 3
-CAL_CYCLES = 64                # reset release to the first read, three cycles after an end-checked CAL_DONE
+CAL_CYCLES = 58                # reset release to the first read, three cycles after CAL_DONE
+END_CHECK_CYCLES = 6           # three more reads when the code lands on an end
 ENROL_CYCLES = 66              # ENROL's edge to ENROL_DONE: 32 reads of two cycles, start and end
 KEY_CYCLES = 49                # KEYRD's edge to KEY_VALID with every cell kept, three cycles a cell
 SKEW_CODE = {"none": 0, "plus": 1, "minus": 2}
@@ -89,7 +90,7 @@ RAMP_STEP_MV = 0.25
 # A current drawn from one bit line stands for the amplifier's offset, since the exchanged
 # searches cancel anything put at the reference pair's gates. 72 nA on one side is about an
 # LSB (one unit moved from IDB to IDA), so these are about +6 and -9 mV at the gates, and the
-# last lies well past the end of the range.
+# failing one lies well past the end of the range.
 BENCH_NA = (400.0, -600.0)
 FAILING_NA = 2500.0
 
@@ -100,16 +101,21 @@ def cal_schedule():
     for bench in BENCH_NA:
         ramp = np.linspace(-RAMP_HALF_MV, RAMP_HALF_MV, steps)
         phases.append(Phase(bench, [Read(RAMP_CELL, gates_mv=float(v)) for v in ramp]))
-    phases.append(Phase(FAILING_NA, [Read(RAMP_CELL, judged=False)] * 2, failing=True))
     return phases
 
 
-SCHEDULES = {"read": read_schedule, "cal": cal_schedule}
-BENCHES = ["read", "cal", "enrol"]
+def cal_fail_schedule():
+    """One calibration past the range, then two raw reads that must be refused."""
+    return [Phase(FAILING_NA, [Read(RAMP_CELL, judged=False)] * 2, failing=True)]
+
+
+SCHEDULES = {"read": read_schedule, "cal": cal_schedule, "cal_fail": cal_fail_schedule}
+BENCHES = ["read", "cal", "cal_fail", "enrol"]
 
 TITLES = {
     "read": "bakpuf read: +3 mV and -3 mV at each cell's gates after calibration",
-    "cal": "bakpuf cal: calibration against a bench current on one bit line, in and past the trim range",
+    "cal": "bakpuf cal: calibration against a bench current on one bit line",
+    "cal_fail": "bakpuf cal_fail: calibration against a bench current past the trim range",
     "enrol": "bakpuf enrol: enrolment and key read-out of cells with known bench offsets",
 }
 
@@ -122,7 +128,7 @@ def timeline(phases):
     n = RESET_CYCLES
     for phase in phases:
         release = n
-        first = release + CAL_CYCLES
+        first = release + CAL_CYCLES + (END_CHECK_CYCLES if phase.failing else 0)
         plan.append((release, [first + READ_CYCLES * k for k in range(len(phase.reads))]))
         n = first + READ_CYCLES * len(phase.reads) + 2 + RESET_CYCLES
     return plan, n
@@ -192,7 +198,7 @@ def gate_sources(bench):
              f"vgate_b gbc gb {millivolts(gate_b)}",
              "vref_a gra gr 0",
              "vref_b grb gr 0"]
-    if bench == "cal":
+    if bench in ("cal", "cal_fail"):
         lines += [f"ibench_a xdut.bla 0 {nanoamps(bench_a)}",
                   f"ibench_b xdut.blb 0 {nanoamps(bench_b)}"]
     return controls, lines, stop
@@ -405,11 +411,11 @@ def ramp_residual(inputs, bits, injected_mv=0.0):
     return pm.flip_point(inputs, bits) - injected_mv
 
 
-def cal_figures(directory):
+def cal_figures(directory, bench="cal"):
     """The calibration's cycles and a cell's flip point against zero after each calibration in
     range, and for every phase whether CAL_FAIL and REFUSED came as expected. A read served
     while CAL_FAIL is set counts as a status error."""
-    results, time, wave, plan, vdd, phases, served = read_results(directory, "cal")
+    results, time, wave, plan, vdd, phases, served = read_results(directory, bench)
     done = pm.crossings(time, wave["cal_done"], vdd / 2, rising=True)
     cycles, residuals, status_errors = [], [], served
     for phase, (release, read_edges) in zip(phases, plan):
@@ -423,6 +429,8 @@ def cal_figures(directory):
         if not phase.failing:
             ramp = [r for r in results if r["phase"] is phase]
             residuals.append(ramp_residual([r["read"].gates_mv for r in ramp], [r["bit"] for r in ramp]))
+    if not residuals:
+        return {"cycles": max(cycles), "status_errors": status_errors}
     return {"cycles": max(cycles), "offset_abs_mv": pm.worst_abs(residuals),
             "residual_first_mv": residuals[0], "residual_second_mv": residuals[1],
             "status_errors": status_errors}
@@ -497,7 +505,8 @@ def main(argv):
             print(f"mask by cell (1 kept):   {bits}")
             print(f"key by cell (- dropped): {key}")
         else:
-            figures = {"read": read_figures, "cal": cal_figures}[bench](directory)
+            figures = {"read": read_figures, "cal": cal_figures,
+                       "cal_fail": lambda run: cal_figures(run, "cal_fail")}[bench](directory)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return 0

@@ -99,14 +99,20 @@ def test_read_schedule_expects_the_sign():
 def test_cal_ramps_cross_zero():
     phases = cb.cal_schedule()
     for phase in phases:
-        if phase.failing:
-            assert not any(r.judged for r in phase.reads)
-            continue
+        assert not phase.failing
         ramp = [r.gates_mv for r in phase.reads]
         assert min(ramp) < 0.0 < max(ramp)
         assert ramp == sorted(ramp)
-    assert {p.bench_na > 0 for p in phases if not p.failing} == {True, False}
-    assert sum(p.failing for p in phases) == 1
+    assert {p.bench_na > 0 for p in phases} == {True, False}
+
+
+def test_failing_calibration_reads_after_the_end_check():
+    phases = cb.cal_fail_schedule()
+    assert [p.failing for p in phases] == [True]
+    assert not any(r.judged for r in phases[0].reads)
+    plan, _ = cb.timeline(phases)
+    release, edges = plan[0]
+    assert edges[0] - release == cb.CAL_CYCLES + cb.END_CHECK_CYCLES
 
 
 # CALIBRATION RAMP

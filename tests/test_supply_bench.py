@@ -95,3 +95,13 @@ def test_short_ctrl_run_checks_the_search_only(tmp_path):
     ctrl_file(tmp_path, search_clocks=sb.CTRL_SEARCH_CLOCKS + 1)
     with pytest.raises(pm.MeasureError):
         sb.ctrl_run(tmp_path, "ctrl", 1.8, sb.CTRL_TIGHT_CYCLES)
+
+
+def test_read_deck_follows_the_schedule():
+    """The plain read deck's clock, controls and stop are those of schedule(), which the
+    measurement assumes, so a change of the calibration's length cannot leave it behind."""
+    controls, _, stop = cb.stimulus(sb.schedule())
+    deck = sb.DECKS["read"].read_text()
+    for line in cb.clock_and_controls(controls):
+        assert line in deck
+    assert f"tran 0.5n {stop * 1e9:.1f}n 0 2n" in deck

@@ -92,7 +92,11 @@ untrimmed offset that the trim range is sized for. Every device that the layout 
 fingers is written as those fingers in the schematics, because the kit bins its models by
 width. A read holds its word line for two cycles and the latch decides 75 ns after it rises,
 when the drawn bit lines (about 97 fF each in the extraction) have settled. The calibration
-search reads the reference pair with the same timing, three reads a bit.
+searches read the reference pair with the same timing. The pair has a second cascode pair
+beside the first, with the drains crossed, so the exchanged search sees the pair's own offset
+with its sign turned and the mean of the two codes leaves the amplifier's offset alone. The
+skew mux drives the reference gates while either select is high. The DAC has two more units
+for the end check, switched to IDA at code 31 and to IDB at code 0 while END is high.
 
 ## Results
 

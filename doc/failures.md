@@ -438,3 +438,25 @@ Each failure met while building the column, with its cause and the fix that was 
   comparison add about 90 gates.
 - Fix: none yet. `make flow` at the same commit still meets timing at both corners and routes
   without violations at that size.
+
+## Layout fault's route against the latch's metal
+
+- Symptom: after the exchanged cascodes and the WLX level were added to the reference pair,
+  the core moved 0.55 um down, and the planted bitline_beside_latch_clock patch drew its BLA
+  route 0.3 um from met3 under the latch (met3.2 in KLayout and Magic). signoff still counted
+  the fault as caught on core_read, but the patch's first lines claim that DRC and LVS pass.
+- Cause: the patch gives the route's lowest y as an absolute coordinate, and the latch below
+  it had moved.
+- Fix: the route runs at -133.55 um, the same distance under the latch as before. DRC and LVS
+  of a patched copy pass, and the fault is caught.
+
+## Supply read deck left at the old calibration length
+
+- Symptom: `signoff sim signoff/bakpuf.toml supply --corner tt` stopped with "read.txt: run
+  ended at 4625.0 ns" once the first read of the column benches moved from 52 to 58 cycles
+  after the release.
+- Cause: `benches/supply_read.sp` is a plain deck whose clock, controls and stop were written
+  from `schedule()` with the old calibration length, and the script measures against the
+  schedule as it is now. Nothing compared the two.
+- Fix: the deck's controls and stop were written again from the schedule, and a test now
+  asserts that every control line and the stop of the deck match `schedule()`.
