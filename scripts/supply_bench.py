@@ -22,7 +22,9 @@ CTRL_SEARCH_CLOCKS = 18        # two searches of nine reads, and no end check fo
 CTRL_IDLE = (59, 65)           # edges with nothing pending after CAL_DONE
 CTRL_READS = (65, 81)          # edges of 8 continuous reads
 CTRL_CYCLES = 82
-CTRL_LOOSE_RELTOL = 1e-3       # the run through calibration, idle and reads
+# At 1e-3 the two-search controller at transistor level loses its sequence (20 latch clocks and
+# no CAL_DONE by edge 60), while 5e-4 gives the RTL's 18 clocks and CAL_DONE at edge 56.
+CTRL_LOOSE_RELTOL = 5e-4       # the run through calibration, idle and reads
 CTRL_TIGHT_CYCLES = 59         # end of the margin run at the bench's reltol, once CAL_DONE has had three cycles to fall again
 PD_CYCLES = 20
 PD_AVERAGE_CYCLES = 10         # last cycles of the power-down run
@@ -269,8 +271,8 @@ def measure(directory, vdd):
     buffers = average(time_points, wave["buffers"], *window)
 
     # CONTROLLER
-    # At the bench's reltol of 1e-4 the controller takes about 22 s a cycle, and calibration,
-    # idle and reads are 76 cycles, which outlast signoff's time-out. This run is at 1e-3, and
+    # At the bench's reltol of 1e-4 the controller takes about 19 s a cycle, and calibration,
+    # idle and reads are 82 cycles, which outlast signoff's time-out. This run is at 5e-4, and
     # the margin bench runs calibration at 1e-4 outside CI.
     ctrl, loose_cycles = ctrl_run(directory, "ctrl", vdd)
 

@@ -460,3 +460,15 @@ Each failure met while building the column, with its cause and the fix that was 
   schedule as it is now. Nothing compared the two.
 - Fix: the deck's controls and stop were written again from the schedule, and a test now
   asserts that every control line and the stop of the deck match `schedule()`.
+
+## Controller run lost its sequence at reltol 1e-3
+
+- Symptom: the supply bench's stand-alone run of the synthesised controller (401 cells) at
+  reltol 1e-3 reached CAL_DONE only after 69 cycles with 25 latch clocks, against 55 cycles
+  and 18 clocks in the logic bench. The margin run of the same deck at 1e-4 (`make
+  ctrl-margin`) gave 55 cycles.
+- Cause: a tolerance artefact of the transistor-level run, not of the logic. The same deck
+  cut at 60 cycles gave no CAL_DONE and 20 clocks at 1e-3, and CAL_DONE at edge 56 with 18
+  clocks at 5e-4 (single runs in copies of the bench's run folder).
+- Fix: the bench runs the controller at 5e-4, about 15 % slower than at 1e-3 (10.3 against
+  9.0 minutes for 60 cycles alone).
