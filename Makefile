@@ -58,7 +58,7 @@ test: build
 	python3 -m pytest -q tests
 	@status=0; \
 	signoff run $(CORE_SIGNOFF) -j 2 > $(BUILD)/signoff_core.log 2>&1 & core=$$!; \
-	signoff run $(SIGNOFF) -j 6 || status=1; \
+	signoff run $(SIGNOFF) -j 8 || status=1; \
 	wait $$core || status=1; \
 	cat $(BUILD)/signoff_core.log; \
 	exit $$status

@@ -64,10 +64,13 @@ foreach code 0 16 31
   * FLIP POINT
   * Newton steps on operating points, each slope from a 1 Hz ac run, in place of a DC sweep.
   * A step is held to 20 mV, because a mismatched cell can start the search far out on the
-  * flat part of its curve.
+  * flat part of its curve, and the hold halves whenever a step turns back, because at a gain
+  * near 20 the linear part is narrower than one step and the search would leap across it.
   let flip = 0
   let change = 1
   let step = 0
+  let limit = 20m
+  let last = 0
   while (step < 40) & (abs(change) > 1u)
     alter vgate_a dc = $&flip
     op
@@ -81,7 +84,11 @@ foreach code 0 16 31
     let gain = {$small}.slope
     let bl_flip = {$point}.common
     let change = -{$point}.difference / max(gain, 0.01)
-    let change = max(min(change, 20m), -20m)
+    if change * last lt 0
+      let limit = limit / 2
+    end
+    let change = max(min(change, limit), -limit)
+    let last = change
     let flip = flip + change
     let step = step + 1
   end
