@@ -13,7 +13,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-SIGNALS = ["clk", "rst_n", "cal_done", "dvalid", "dout", "lclk", "sa", "bla", "blb"] + [f"wl{k}" for k in range(16)]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from column_benches import WAVES as SIGNALS  # the read deck writes its columns in this order
+
 PERIOD_NS = 50.0
 
 

@@ -100,57 +100,56 @@ for the end check, switched to IDA at code 31 and to IDB at code 0 while END is 
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone at 7e9a0a0 (both
-`signoff run` configurations, SIGNOFF OPEN and SIGNOFF PASS), except where the run column
+The figures below come from one whole `.ci/run` on a clean clone at eacb475 (both
+`signoff run` configurations, SIGNOFF PASS and SIGNOFF PASS), except where the run column
 names another command. Corners
 are tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and
 fast_hot (ff, 1.98 V, 125 C, low). The drawn core is simulated from its Magic extraction
 (capacitance only) in every whole-circuit bench, and the other blocks from their schematics
 with junction areas. signoff's own table calls these runs "on the schematic" because most
 blocks are, so the source column says which part was extracted. The trim and model benches
-place single blocks and simulate their schematics. Rows that are not met yet are listed in
+place single blocks and simulate their schematics. Every row is met, and the project's own open items are listed in
 `signoff/pending`. The datasheet (`doc/datasheet.md`) holds the same table with each row's
 limit in the specification's terms.
 
 | figure | limit | result | corner | run | source |
 |---|---|---|---|---|---|
 | sign errors of +3 mV and -3 mV reads, 16 cells | 0 | 0 | tt, slow_cold, fast_hot | read | extracted core |
-| read time, word line to settled output | at most 100 ns | 79.4 ns | slow_cold (worst) | read | extracted core |
-| bit-line difference at the decision for 3 mV at the gates | at least 15 mV (project) | 15.55 mV; 15.07 mV at ff, 1.62 V, 125 C | slow_cold (worst) | read | extracted core |
-| bit-line common mode at the decision | at least 0.8 V (project) | 0.855 V | slow_cold | read | extracted core |
-| DC gain from the cell gates to the bit lines, codes 0, 16, 31 | at least 5 (project) | 6.87 | slow_cold (worst) | core_dc | extracted core |
-| bit-line common mode, codes 0, 16, 31 | at least 0.8 V (project) | 0.863 V | slow_cold | core_dc | extracted core |
-| DC gain at the selected cell's flip point, 20 mismatch samples | at least 5 (project) | 5.59 (lowest sample) | slow_cold | core_dc | extracted core |
-| bit-line common mode at the flip point, same samples | at least 0.8 V (project) | 0.826 V (lowest sample) | slow_cold | core_dc | extracted core |
+| read time, word line to settled output | at most 100 ns | 79.2 ns | slow_cold (worst) | read | extracted core |
+| bit-line difference at the decision for 3 mV at the gates | at least 15 mV (project) | 16.8 mV at fast_hot, 19.3 mV at slow_cold, 17.8 mV at ff, 1.62 V, 125 C | fast_hot (worst) | read | extracted core |
+| bit-line common mode at the decision | at least 0.8 V (project) | 0.859 V | slow_cold | read | extracted core |
+| DC gain from the cell gates to the bit lines, codes 0, 16, 31 | at least 5 (project) | 8.98 | slow_cold (worst) | core_dc | extracted core |
+| bit-line common mode, codes 0, 16, 31 | at least 0.8 V (project) | 0.868 V | slow_cold | core_dc | extracted core |
+| DC gain at the selected cell's flip point, 20 mismatch samples | at least 5 (project) | 5.91 (lowest sample) | slow_cold | core_dc | extracted core |
+| bit-line common mode at the flip point, same samples | at least 0.8 V (project) | 0.841 V (lowest sample) | slow_cold | core_dc | extracted core |
 | offset at code 16 with no mismatch | at most 1.5 mV (project) | 0.55 to 0.75 mV | every corner | core_dc | extracted core |
-| offset after calibration, at the cell gates | at most 2 mV; 1 mV (project) | 0.625 mV (0.125 mV at tt, 0.375 mV at slow_cold) | fast_hot (worst) | cal | extracted core |
-| cycles from reset release to CAL_DONE | at most 64 | 49 | every corner | cal | extracted core |
-| offset left by the best trim code, 20 mismatch samples | at most 2 mV | 0.59 mV | slow_cold | trim | schematic |
-| offset before trim, same samples | (stretch, reported) | 0.16 to 5.52 mV, sigma 2.28 mV (project: at most 1.95, not met) | slow_cold | trim | schematic |
-| nearer end of the trim range, same samples | at least 8.8 mV (project, 4.5 sigma) | 10.33 mV | slow_cold | trim | schematic |
+| offset after calibration at a cell's gates, against a bench current on a bit line | at most 2 mV; 1 mV (project) | 0.625 mV (0.125 mV at tt and slow_cold) | fast_hot (worst) | cal | extracted core |
+| cycles from reset release to CAL_DONE | at most 64 | 55 | every corner | cal | extracted core |
+| CAL_FAIL and REFUSED low after calibrations in range | 0 flags (project) | 0 | every corner | cal | extracted core |
+| calibration past the range: CAL_FAIL, REFUSED, both raw reads refused | 0 flags (project) | 0, CAL_DONE at cycle 61 (at most 64) | tt | cal_fail | extracted core |
+| offset left by the best trim code, 20 mismatch samples | at most 2 mV | 0.53 mV | slow_cold | trim | schematic |
+| offset left by the replayed straight and exchanged searches, same samples, no read noise | at most 2 mV (project) | 0.51 mV | slow_cold | trim | schematic |
+| offset before trim, same samples | (stretch, reported) | 0.01 to 2.79 mV, sigma 1.43 mV (project: at most 1.95) | slow_cold | trim | schematic |
+| nearer end of the trim range, same samples | at least 8.8 mV (project, 4.5 sigma) | 12.29 mV | slow_cold | trim | schematic |
 | OTA phase margin, worst of NORM, SKP and calibration | at least 55 deg | 83.6 deg | fast_hot (worst) | ota | extracted core as load |
 | ladder feed current | 9.5 to 10.5 uA (project) | 9.62 to 10.21 uA | slow_cold to fast_hot | ota | schematic |
-| supply current while reading, bench bias included | at most 100 uA | 68.4 uA, of which the controller 17.6 uA | tt | supply | extracted core |
-| supply current in power-down, clock running | at most 200 nA (stretch) | 28.5 nA, of which bench-side output buffers 21.8 nA | tt | supply | extracted core |
+| supply current while reading, bench bias included | at most 100 uA | 71.9 uA, of which the controller 21.1 uA | tt | supply | extracted core |
+| supply current in power-down, clock running | at most 200 nA (stretch) | 30.8 nA, of which bench-side output buffers 23.2 nA | tt | supply | extracted core |
 | enrolment mask and key errors, offsets of 10 mV and 60 mV | 0 | 0 and 0 (8 of 16 kept) | tt | enrol | extracted core, sequencer in d_cosim |
 | cells kept at s = 30 mV, arrays of 4096 | at least 65 % | 70.3 % | tt | model | model |
-| worst bit error rate of kept cells over temperature and supply | at most 1 % | 0.020 % with the assumptions, 0 % on kit data alone | tt | model | model |
-| decision threshold, transistors against the model, 16 cells | at most 1 mV | 0.03 mV | tt | model | model and schematic |
+| worst bit error rate of kept cells over temperature and supply | at most 1 % | 0.015 % with the assumptions, 0 % on kit data alone | tt | model | model |
+| decision threshold, transistors against the model, 16 cells | at most 1 mV | 0.23 mV | tt | model | model and schematic |
 | correlation of cells sharing one amplifier | at most 0.05 (stretch) | 0.013 | tt | model | model |
-| controller testbench failures and unknowns after reset | 0 and 0 | 0 and 0 | none | logic, `signoff sim` at 5ae2f73 | RTL in Icarus |
-| controller setup and hold slack, slow and fast Liberty corners | at least 0 ns | 4.94 and 0.221 ns; 8.17 and 0.217 ns | none | `make flow` at f640325 | routed controller |
-| controller routing violations | 0 | 0 | none | `make flow` at f640325 | routed controller |
+| controller testbench failures and unknowns after reset | 0 and 0 | 0 and 0 | none | logic | RTL in Icarus |
+| controller setup and hold slack, slow and fast Liberty corners | at least 0 ns | 4.94 and 0.221 ns; 8.17 and 0.217 ns | none | flow | routed controller |
+| controller routing violations | 0 | 0 | none | flow | routed controller |
 | drawn core: DRC errors (KLayout and Magic), LVS | 0, match | 0, match | none | bakpuf_core | layout |
 | drawn core: sign errors of +/-3 mV reads, bench-side trim | 0 | 0 | slow_cold | core_read | extracted core |
 | drawn core: coupling of the latch clock CLKB into BLA less BLB | at most 0.02 fF (project) | -0.003 fF (0.142 and 0.146 fF) | none | core_read | extracted core |
-| controller calibration at reltol 1e-4 | CAL_DONE by cycle 49 | 49 (calibration current 17.8 uA, 18.5 uA at reltol 1e-3), run at 32c7acc | tt | `make ctrl-margin` | standard cells |
+| controller calibration at reltol 1e-4 | CAL_DONE by cycle 64 | 55 (calibration current 22.8 uA, 23.1 uA at reltol 5e-4), run at 28df7ef | tt | `make ctrl-margin` | standard cells |
 | sigma X of the cell pair, 256 cells | (sets the skew) | 78.9 mV (model bench), 87.8 mV (`make sigma` at 32c7acc) | tt | model, `make sigma` | schematic |
 
-The controller gained LOCK, REFUSED and edge-started commands after that run, and only the
-logic, flow and enrol (tt) benches have been run on it since, as the datasheet records. The
-two-search calibration with its end check (f640325) has been run only in the logic bench and
-the flow, so the calibration rows above still show the single search's 49 cycles. Four
-faults are planted and each was caught in that run: two DAC bits exchanged (fails the
+Four faults are planted and each was caught in that run: two DAC bits exchanged (fails the
 DAC's mid-code row), the search's polarity inverted (fails the logic bench), the ladder's
 step resistors drawn twice as long (fails model_keep), and, in the drawn core, BLA run for
 130 um beside the latch's inverted clock (fails core_read with 16 of 32 reads wrong). The
@@ -174,28 +173,29 @@ from fresh runs) and by `make layout-plot`.
 
 ### Run times
 
-Each bench at one corner, in the CI run at 7e9a0a0 on 8 cores with both configurations side by
-side. The whole `.ci/run` took 23.2 minutes, against an aim of 30.
+Each bench at one corner, in the CI run at eacb475 on 8 cores with the main configuration on
+eight jobs and the drawn core's on two beside it. The whole `.ci/run` took 23.3 minutes,
+against an aim of 30.
 
 | bench | time at one corner |
 |---|---|
-| read (7 us with the controller in d_cosim) | 3.3 to 4.1 min |
-| cal (two calibrations and two ramps, 9.7 us) | 4.5 to 4.9 min |
-| enrol (calibration, enrolment and key read) | 4.3 min |
-| supply (whole circuit, the controller at reltol 1e-3 and power-down, side by side) | 8.9 min |
-| trim, one mismatch sample | 2.2 to 3.5 min |
-| model | 2.6 min |
-| flow (two OpenROAD threads) | 3.2 min |
-| core_dc, a corner or a mismatch sample | 6 to 36 s |
+| read (7.3 us with the controller in d_cosim) | 3.3 to 4.1 min |
+| cal (two calibrations and two ramps, 10.3 us) | 4.3 to 4.8 min |
+| cal_fail (one calibration past the range and two refused reads) | 1.4 min |
+| enrol (calibration, enrolment and key read) | 4.8 min |
+| supply (whole circuit, the controller at reltol 5e-4 and power-down, side by side) | 13.1 min |
+| trim, one mismatch sample | 2.0 to 2.7 min |
+| model | 2.5 min |
+| flow (two OpenROAD threads) | 3.9 min |
+| core_dc, a corner or a mismatch sample | 8 to 35 s |
 | ota | 6 s |
-| core_read on the extracted core | 0.9 to 1.1 min |
+| core_read on the extracted core | 1.3 min |
 
-With few other simulations running, read took 2.9 minutes at tt, cal 3.5 minutes and a trim
-sample about 2 minutes at 494190e, four to five times less than in the 68-minute run at
-32c7acc, so most of that run's time was not spent in the decks themselves. The whole-circuit decks cap their
-time step at 2 ns, which left every read figure at tt within 0.003 mV of the 0.5 ns cap, and
-core_dc takes operating points instead of DC sweeps. The supply bench's three decks run side by
-side, so the bench ends with its controller run (9 minutes) rather than after two runs in turn.
+The supply bench is the longest, because its controller runs at transistor level for 82
+cycles, and signoff starts it after the trim samples, in the order of the specification's
+rows. Eight jobs for the main configuration bring that start forward, and the run ends with
+it. The whole-circuit decks cap their time step at 2 ns, which left every read figure at tt
+within 0.003 mV of the 0.5 ns cap, and core_dc takes operating points instead of DC sweeps.
 
 ## Tools
 

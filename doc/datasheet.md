@@ -8,7 +8,7 @@ StrongARM latch), whose offset is cancelled by a 5-bit current DAC in a binary s
 every reset. At enrolment each cell is read with its pair skewed by +s and by -s (s = 30 mV),
 and only cells that read the same both ways are kept. The mask of kept cells is helper data
 that the system stores outside bakpuf. The column, the preamplifier and the latch are one
-drawn block (`puf_core`, 10471 um2), and the DAC, bias, skew ladder, gate-line OTA, skew
+drawn block (`puf_core`, 10622 um2), and the DAC, bias, skew ladder, gate-line OTA, skew
 switches, word-line drivers and the synthesised controller sit beside it.
 
 ## Pins
@@ -148,7 +148,7 @@ cells that hold 0.
 
 ## Characteristics
 
-The figures come from one `.ci/run` on a clean clone at 7e9a0a0, both `signoff run`
+The figures come from one `.ci/run` on a clean clone at eacb475, both `signoff run`
 configurations, except where the run column names another command. Corners are tt (1.8 V,
 25 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V,
 125 C, low). "Extracted core" means the whole-circuit bench simulated `puf_core` from its
@@ -158,70 +158,65 @@ Magic extraction (capacitance only) and every other block from its schematic. Ro
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
 | read_sign: sign errors of +3 mV and -3 mV reads, 16 cells | 0 | 0 | tt, slow_cold, fast_hot | extracted core | read |
-| read_time: word line to settled DOUT | at most 100 ns | 79.4 ns | slow_cold (worst) | extracted core | read |
+| read_time: word line to settled DOUT | at most 100 ns | 79.2 ns | slow_cold (worst) | extracted core | read |
 | core_read_sign: the same on the drawn core alone, bench-side trim | 0 | 0 | slow_cold | extracted core | core_read |
-| offset_after_cal: offset at the cell gates after calibration | at most 2 mV | 0.625 mV (0.125 mV at tt, 0.375 mV at slow_cold) | fast_hot (worst) | extracted core | cal |
-| cal_cycles: reset release to CAL_DONE | at most 64 | 49 | every corner | extracted core | cal |
-| offset_trimmed_mc: offset left by the best code, 20 mismatch samples | at most 2 mV | 0.59 mV | slow_cold | schematic | trim |
-| offset_before_trim: offset before trim, same samples (stretch) | reported | 0.16 to 5.52 mV | slow_cold | schematic | trim |
+| offset_after_cal: offset at a cell's gates after calibration, against a bench current on a bit line | at most 2 mV | 0.625 mV (0.125 mV at tt and slow_cold) | fast_hot (worst) | extracted core | cal |
+| cal_cycles: reset release to CAL_DONE | at most 64 | 55 | every corner | extracted core | cal |
+| offset_trimmed_mc: offset left by the best code, 20 mismatch samples | at most 2 mV | 0.53 mV | slow_cold | schematic | trim |
+| offset_before_trim: offset before trim, same samples (stretch) | reported | 0.01 to 2.79 mV | slow_cold | schematic | trim |
 | ota_phase_margin: gate-line OTA in NORM, SKP and calibration | at least 55 deg | 83.6 deg | fast_hot (worst) | extracted core as load | ota |
-| supply_read: supply current while reading | at most 100 uA | 68.4 uA, of which the controller 17.6 uA | tt | extracted core, controller as standard cells | supply |
-| supply_powerdown: power-down current (stretch) | at most 200 nA | 28.5 nA, of which bench-side output buffers 21.8 nA | tt | extracted core, controller as standard cells | supply |
+| supply_read: supply current while reading | at most 100 uA | 71.9 uA, of which the controller 21.1 uA | tt | extracted core, controller as standard cells | supply |
+| supply_powerdown: power-down current (stretch) | at most 200 nA | 30.8 nA, of which bench-side output buffers 23.2 nA | tt | extracted core, controller as standard cells | supply |
 | enrol_mask: cells kept or dropped against bench offsets of 10 and 60 mV | 0 errors | 0 (8 of 16 kept) | tt | extracted core, controller in d_cosim | enrol |
 | enrol_key (project): key bits from the key read-out | 0 errors | 0 | tt | extracted core, controller in d_cosim | enrol |
 | model_keep: cells kept at s = 30 mV, arrays of 4096 | at least 65 % | 70.3 % | tt | model | model |
-| model_ber: worst bit error rate of kept cells, -40 to 125 C, 1.62 to 1.98 V | at most 1 % | 0.020 % with the assumptions, 0 % on kit data alone | tt | model | model |
-| model_agreement: decision threshold, transistors against the model, 16 cells | at most 1 mV | 0.03 mV | tt | model and schematic | model |
+| model_ber: worst bit error rate of kept cells, -40 to 125 C, 1.62 to 1.98 V | at most 1 % | 0.015 % with the assumptions, 0 % on kit data alone | tt | model | model |
+| model_agreement: decision threshold, transistors against the model, 16 cells | at most 1 mV | 0.23 mV | tt | model and schematic | model |
 | model_correlation: cells sharing one amplifier (stretch) | at most 0.05 | 0.013 | tt | model | model |
-| logic_bench, logic_reset: testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | none | RTL in Icarus | logic, `signoff sim` at f640325 |
-| logic_setup_slow, logic_hold_slow: slack at the slow Liberty corner | at least 0 ns | 4.94 ns, 0.221 ns | ss, 1.60 V, 100 C | routed controller | `make flow` at f640325 |
-| logic_setup_fast, logic_hold_fast: slack at the fast Liberty corner | at least 0 ns | 8.17 ns, 0.217 ns | ff, 1.95 V, -40 C | routed controller | `make flow` at f640325 |
-| logic_routed: violations after detailed routing | 0 | 0 | none | routed controller | `make flow` at f640325 |
-| preamp_gain (project): DC gain, cell gates to bit lines, codes 0, 16, 31 | at least 5 | 6.87 | slow_cold (worst) | extracted core | core_dc |
-| preamp_gain_mismatch (project): the same at the selected cell's flip point, 20 mismatch samples | at least 5 | 5.59 (lowest sample) | slow_cold | extracted core | core_dc |
+| logic_bench, logic_reset: testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | none | RTL in Icarus | logic |
+| logic_setup_slow, logic_hold_slow: slack at the slow Liberty corner | at least 0 ns | 4.94 ns, 0.221 ns | ss, 1.60 V, 100 C | routed controller | flow |
+| logic_setup_fast, logic_hold_fast: slack at the fast Liberty corner | at least 0 ns | 8.17 ns, 0.217 ns | ff, 1.95 V, -40 C | routed controller | flow |
+| logic_routed: violations after detailed routing | 0 | 0 | none | routed controller | flow |
+| preamp_gain (project): DC gain, cell gates to bit lines, codes 0, 16, 31 | at least 5 | 8.98 | slow_cold (worst) | extracted core | core_dc |
+| preamp_gain_mismatch (project): the same at the selected cell's flip point, 20 mismatch samples | at least 5 | 5.91 (lowest sample) | slow_cold | extracted core | core_dc |
 | dac_mid_offset (project): offset at code 16 with no mismatch | at most 1.5 mV | 0.75 mV | fast_hot (worst) | extracted core | core_dc |
-| bitline_level (project): bit-line common mode, codes 0, 16, 31 | at least 0.8 V | 0.863 V | slow_cold | extracted core | core_dc |
-| bitline_level_mismatch (project): bit-line common mode at the flip point, same samples | at least 0.8 V | 0.826 V (lowest sample) | slow_cold | extracted core | core_dc |
-| read_bitline_level (project): bit-line common mode at the decision | at least 0.8 V | 0.855 V | slow_cold | extracted core | read |
-| read_decision_margin (project): BLA - BLB at the decision for 3 mV | at least 15 mV | 15.55 mV | slow_cold (worst) | extracted core | read |
-| read_decision_margin_ff_low (project): the same at ff, 1.62 V, 125 C | at least 15 mV | 15.07 mV | fast_hot at 1.62 V | extracted core | read |
+| bitline_level (project): bit-line common mode, codes 0, 16, 31 | at least 0.8 V | 0.868 V | slow_cold | extracted core | core_dc |
+| bitline_level_mismatch (project): bit-line common mode at the flip point, same samples | at least 0.8 V | 0.841 V (lowest sample) | slow_cold | extracted core | core_dc |
+| read_bitline_level (project): bit-line common mode at the decision | at least 0.8 V | 0.859 V | slow_cold | extracted core | read |
+| read_decision_margin (project): BLA - BLB at the decision for 3 mV | at least 15 mV | 16.8 mV (19.3 mV at slow_cold) | fast_hot (worst) | extracted core | read |
+| read_decision_margin_ff_low (project): the same at ff, 1.62 V, 125 C | at least 15 mV | 17.8 mV | fast_hot at 1.62 V | extracted core | read |
 | cal_residual (project): offset after calibration | at most 1 mV | 0.625 mV | fast_hot (worst) | extracted core | cal |
-| trim_range (project): nearer end of the trim range, 20 samples | at least 8.8 mV | 10.33 mV | slow_cold | schematic | trim |
-| trim_offset_spread (project): sigma of the untrimmed offset, 20 samples | at most 1.95 mV | 2.28 mV, not met | slow_cold | schematic | trim |
+| cal_status (project): CAL_FAIL and REFUSED low after both calibrations in range | 0 flags | 0 | every corner | extracted core | cal |
+| cal_fail_flag (project): CAL_FAIL and REFUSED set past the range, both raw reads refused | 0 flags | 0 | tt | extracted core | cal_fail |
+| cal_cycles_end_check (project): reset release to CAL_DONE with the end check | at most 64 | 61 | tt | extracted core | cal_fail |
+| search_residual (project): offset left by the replayed two searches, 20 samples, no read noise | at most 2 mV | 0.51 mV | slow_cold | schematic | trim |
+| trim_range (project): nearer end of the trim range, 20 samples | at least 8.8 mV | 12.29 mV | slow_cold | schematic | trim |
+| trim_offset_spread (project): sigma of the untrimmed offset, 20 samples | at most 1.95 mV | 1.43 mV | slow_cold | schematic | trim |
 | ladder_current (project): ladder feed current | 9.5 to 10.5 uA | 9.62 to 10.21 uA | slow_cold to fast_hot | schematic | ota |
 | clock_coupling_balance (project): CLKB coupling into BLA less BLB | at most 0.02 fF | -0.003 fF | none | extracted core | core_read |
 | drawn core: DRC errors (KLayout and Magic), LVS | 0, match | 0, match | none | layout | bakpuf_core |
-| controller calibration at reltol 1e-4 | CAL_DONE by cycle 49 | 49 (calibration current 17.8 uA, 18.5 uA at reltol 1e-3), run at 32c7acc | tt | controller as standard cells | `make ctrl-margin` |
+| controller calibration at reltol 1e-4 | CAL_DONE by cycle 64 | 55 (calibration current 22.8 uA, 23.1 uA at reltol 5e-4), run at 28df7ef | tt | controller as standard cells | `make ctrl-margin` |
 
-trim_offset_spread is the one row not met. Since the latch is written as its drawn fingers,
-its share of the untrimmed offset spreads by 1.54 mV sigma at the gates in the trim bench, and
-the untrimmed offset reaches a sigma of 2.28 mV against the project's 1.95 mV. The trim range
-still reaches 10.33 mV on its near side in every sample, 4.5 times that sigma. The row is
-listed in `signoff/pending`. The decision margin at ff, 1.62 V, 125 C is 0.07 mV above its
-row, because the wider diode loads that keep the bit lines above 0.8 V under mismatch lower
-the gain.
+Every row is met. Three of the project's own items stay open in `signoff/pending`: the
+calibration searches still run with CS about 0.18 V higher than a cell read, the trim bench
+replays the two searches without read noise, and the synthesised controller has 401 cells
+against the plan's 300.
 
-LOCK, REFUSED and the edge-started commands were added to the controller at 81ed2db, after
-the run at 7e9a0a0. The logic and flow rows and the controller's cell count come from runs at
-5ae2f73, where the flow also times ENROL, KEYRD, LOCK and MASK_IN as inputs. The enrol bench was run again at tt at the same commit, with LOCK tied low in the new
-wrapper (`signoff sim signoff/bakpuf.toml enrol --corner tt`), and gave 0 mask errors, 0 key
-errors, 8 of 16 cells kept, ENROL_DONE after 66 cycles and KEY_VALID after 33. The supply,
-read and cal benches have not been run since. Their decks changed only by the new pins, but
-the supply figures simulate the synthesised controller, which grew from 286 to 300 cells.
+The calibration reads the reference pair straight and then exchanged through a second cascode
+pair, and the code in use is the mean of the two results, so a cell no longer inherits the
+pair's own offset. In the trim bench's replay of both searches (schematic, 20 samples at
+slow_cold, the pair's mismatch included, no read noise) the worst sample leaves 0.51 mV at a
+matched cell (search_residual). The cal bench draws 400 nA from BLA and then 600 nA from BLB
+through calibration and reads, about +6 and -9 mV at the gates, and scores a cell's flip point
+against zero. The cal_fail bench draws 2.5 uA, past the range, and sees CAL_FAIL and REFUSED
+set and both raw reads refused.
 
-The calibration was changed at f640325 to two searches (straight and exchanged) and their
-mean, with the end check and CAL_FAIL. The cal, read, enrol and supply benches have not been
-run on it, so their rows above, cal_cycles and the margin run among them, belong to the
-single search (49 cycles). At f640325 the logic bench gives 0 failures and 0 unknown outputs
-(`make logic` and `signoff sim` of the logic bench), and the synthesised controller has 401
-cells. The flow rows come from `make flow` at the same commit.
-
-The controller's share of supply_read comes from its stand-alone run at reltol 1e-3, because
-at the sign-off tolerance of 1e-4 its 82 cycles (76 before the two-search calibration) outlast signoff's time-out for a bench. At
-1e-4 (`make ctrl-margin`) its calibration current is 17.8 uA against 18.5 uA at 1e-3, so the
-read figure is likely a little high rather than low. The margin run's figures are taken from
-its own output (run at 32c7acc), because signoff sim refuses the figures of a bench that does
-not read the netlist it supplies, and the controller's netlist comes from `make ctrl-spice`.
+The controller's share of supply_read comes from its stand-alone run at reltol 5e-4, because
+at the sign-off tolerance of 1e-4 its 82 cycles outlast signoff's time-out for a bench, and at
+1e-3 the two-search controller loses its sequence. At 1e-4 (`make ctrl-margin` at 28df7ef)
+its calibration takes 55 cycles and draws 22.8 uA. The margin run's figures are taken from
+its own output, because signoff sim refuses the figures of a bench that does not read the
+netlist it supplies, and the controller's netlist comes from `make ctrl-spice`.
 
 Other figures of the same run:
 
@@ -229,11 +224,11 @@ Other figures of the same run:
 |---|---|---|---|
 | sigma of the cell pair's threshold mismatch, 256 pairs | 78.9 mV | tt | schematic (model bench) |
 | skew s, over -40 to 125 C and 1.62 to 1.98 V | 30.4 mV (29.1 to 32.1 mV) | tt | schematic (model bench) |
-| noise at the gates, preamplifier and latch (the latch's share an estimate from .noise) | 2.13 mV rms at worst | tt | schematic (model bench) |
-| DAC LSB at the cell gates, 20 samples | 0.92 to 1.23 mV | slow_cold | schematic (trim) |
-| controller current while reading, idle, in calibration | 17.6 uA, 1.54 uA, 18.5 uA (reltol 1e-3) | tt | controller as standard cells (supply) |
-| synthesised controller | 401 sky130_fd_sc_hd cells, 5 of them dlclkp_1 | | Yosys (`make ctrl-spice` at f640325) |
-| drawn core | 10471 um2, all extracted capacitance on BLA and BLB 96.6 and 98.2 fF | | layout (core_read at slow_cold) |
+| noise at the gates, preamplifier and latch (the latch's share an estimate from .noise) | 1.60 mV rms at worst | tt | schematic (model bench) |
+| DAC LSB at the cell gates, 20 samples | 0.93 to 1.22 mV | slow_cold | schematic (trim) |
+| controller current while reading, idle, in calibration | 21.1 uA, 1.49 uA, 23.1 uA (reltol 5e-4) | tt | controller as standard cells (supply) |
+| synthesised controller | 401 sky130_fd_sc_hd cells, 5 of them dlclkp_1 | | Yosys (`make ctrl-spice` in the same run) |
+| drawn core | 10622 um2 | | layout (bakpuf_core) |
 
 The model's assumptions are sigma(dbeta/beta) = 9.2 % (an n-channel A_beta of 2.3 %um from
 Pelgrom, Duinmaijer and Welbers, "Matching properties of MOS transistors", the section on the
@@ -265,6 +260,6 @@ The drawn core (`make layout-plot`):
 ![puf_core layout](plots/puf_core_layout.png)
 
 The plots were drawn by `scripts/plot_trim.py`, `scripts/plot_model.py` and
-`scripts/plot_read.py` from the run folders of the CI run at 7e9a0a0 (`make plots` draws them
+`scripts/plot_read.py` from the run folders of the CI run at eacb475 (`make plots` draws them
 from fresh runs).
 

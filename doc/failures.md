@@ -472,3 +472,11 @@ Each failure met while building the column, with its cause and the fix that was 
   clocks at 5e-4 (single runs in copies of the bench's run folder).
 - Fix: the bench runs the controller at 5e-4, about 15 % slower than at 1e-3 (10.3 against
   9.0 minutes for 60 cycles alone).
+
+## Read plot drawn from the wrong columns
+
+- Symptom: the datasheet's plot of the first reads at slow_cold showed the bit lines as logic
+  levels between 0 and 1.6 V.
+- Cause: `scripts/plot_read.py` kept its own copy of the read deck's column order, and the deck
+  had gained CAL_FAIL and REFUSED.
+- Fix: the plot takes the order from the column benches' own list.
