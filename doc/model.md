@@ -72,23 +72,24 @@ the flip point and -X_i - r.
 
 ## Results
 
-From `signoff sim signoff/bakpuf.toml model --corner tt` at 7cc6d57 with the mobility
-temperature coefficient added, every block from its schematic, 2.5 minutes on one thread.
+From the model bench in the clean-clone CI run at eacb475 (tt), every block from its
+schematic, 2.5 minutes on one thread.
 
 | figure | value | limit |
 |---|---|---|
-| keep_pct | 70.6 % | at least 65 % |
-| ber_pct, with the assumptions | 0.019 % (125 C, 1.8 V and 1.98 V) | at most 1 % |
+| keep_pct | 70.3 % | at least 65 % |
+| ber_pct, with the assumptions | 0.015 % (125 C, 1.98 V) | at most 1 % |
 | ber_kit_only_pct | 0 % | |
 | corr_abs_mean | 0.013 | at most 0.05 (stretch) |
-| threshold_err_mv | 0.17 mV | at most 1 mV |
+| threshold_err_mv | 0.23 mV | at most 1 mV |
 
-The run gave sigma(dVth) = 78.9 mV, s = 30.0 mV, m from 78 mV at -40 C to 104 mV at 125 C,
-an LSB of 1.10 to 1.55 mV and noise of 1.74 mV rms at worst. The latch's estimated share
-(1.26 to 1.57 mV) is larger than the preamplifier's (0.72 to 0.75 mV), so the noise exceeds
-the budget of 1 mV rms on the estimate, while the flip rates show no effect of it because
-a kept cell sits at least s from its threshold at enrolment. With 4096 columns the sampling
-floor of corr_abs_mean alone is about 0.0125, so that figure says little beyond the floor.
+The run gave sigma(dVth) = 78.9 mV, s = 30.4 mV (29.1 to 32.1 mV over temperature and
+supply), m from 78 mV at -40 C to 105 mV at 125 C, an LSB of 1.10 to 1.55 mV and noise of
+1.60 mV rms at worst. The latch's estimated share (1.18 to 1.47 mV) is larger than the
+preamplifier's (0.63 to 0.65 mV), so the noise exceeds the budget of 1 mV rms on the
+estimate, while the flip rates show no effect of it because a kept cell sits at least s from
+its threshold at enrolment. With 4096 columns the sampling floor of corr_abs_mean alone is
+about 0.0125, so that figure says little beyond the floor.
 
 `scripts/plot_model.py` draws the kept share and the worst bit error rate against s, and the
 flip rate against temperature, from the `parameters.json` that the bench writes
