@@ -378,7 +378,9 @@ Review of the release's first landing
        whole of half the tail, so a diode carries half the DAC's current (0.46 uA at
        slow_cold) and the gain rises from 6.9 to 9.0, and the diodes are two 1.6/3 fingers a
        side. The 20 samples give 1.12 mV on a scratch copy with the landed netlists, and the
-       kit's matching coefficients an expected sigma of 1.22 mV (1.93 mV before).
+       kit's matching coefficients an expected sigma of 1.22 mV (1.93 mV before). Once the
+       exchanged cascodes and the DAC's end-check sink added devices, the draws changed and
+       the CI run at eacb475 gives 1.43 mV.
      - trim bench's 20 samples at slow_cold (trim_offset_spread); read and core_dc rows
 
 Review of the controller's requests and ports

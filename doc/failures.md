@@ -386,6 +386,9 @@ Each failure met while building the column, with its cause and the fix that was 
   grew to 34 um, so an n-tap strip across it between the middle rows keeps LU.3, and the
   planted layout fault's route runs 1.6 um lower, under the latch, which moved down by the
   taller diode rows (at the old height it shorted BLA to VSS).
+- The exchanged reference cascodes and the DAC's end-check sink, added later, change every
+  sample's draws. The clean-clone CI run at eacb475 gives the row 1.43 mV over its 20 samples,
+  within the spread that the expected sigma of 1.22 mV allows.
 
 ## CAL sink short of half a step
 
