@@ -194,7 +194,10 @@ against an aim of 30.
 The supply bench is the longest, because its controller runs at transistor level for 82
 cycles, and signoff starts it after the trim samples, in the order of the specification's
 rows. Eight jobs for the main configuration bring that start forward, and the run ends with
-it. The whole-circuit decks cap their time step at 2 ns, which left every read figure at tt
+it. A second clean-clone run at 289e328 (documents and plots changed only) took 28.3 minutes,
+with every bench about 30 % slower than in the run above (supply 15.4 minutes, cal 6.6), so the
+margin to 30 minutes is thin, and the supply bench's transistor-level controller is where time
+can still be taken. The whole-circuit decks cap their time step at 2 ns, which left every read figure at tt
 within 0.003 mV of the 0.5 ns cap, and core_dc takes operating points instead of DC sweeps.
 
 ## Tools
