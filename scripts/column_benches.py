@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Whole-column benches: writes benches/{read,cal,cal_fail,enrol}.sp and turns their waveforms into figures.
 
-    column_benches.py write            rewrite the three decks
+    column_benches.py write            rewrite the four decks
     column_benches.py figures BENCH    figures of one run, from $SIGNOFF_DIR
 """
 import os
