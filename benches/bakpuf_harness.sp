@@ -3,10 +3,10 @@
 * column's gates (GAC, GBC, GRA, GRB). Instances match bakpuf_analog one for one.
 
 * BIAS AND GATE LINE
-xbias IBIAS EN NBIAS PBIAS IL VDD VSS bias
-xladder IL VCASC TP VC TN VSS skew_ladder
-xota VC GL GL NBIAS VDD VSS gate_ota
-xmux GL TP TN NORM SKP SKN WLIN16 WLIN17 GA GB GR VDD VSS skew_mux
+xbias IBIAS EN NBIAS PBIAS IL VR VDD VSS bias
+xladder IL VR VCASC TP VC TN VSS skew_ladder
+xota GLSET GL GL NBIAS VDD VSS gate_ota
+xmux GL TP TN VC VR NORM SKP SKN WLIN16 WLIN17 GA GB GR GLSET VDD VSS skew_mux
 CwGL GL VSS 40f                        $ wire estimate, OTA to mux and reference gates
 
 * WORD LINES

@@ -118,5 +118,31 @@ end
 echo "bl_min_v = $&bl_min_v"
 echo "bl_max_v = $&bl_max_v"
 echo "bl_common_min_v = $&bl_common_min_v"
+
+* SEARCH COMMON SOURCE
+* CS under cell 0 at code 16 and zero input, then with the reference pair selected as the
+* straight search selects it.
+alter vcode0 dc = 0
+alter vcode1 dc = 0
+alter vcode2 dc = 0
+alter vcode3 dc = 0
+alter vcode4 dc = $&supply
+alter vgate_a dc = 0
+op
+let cs_level = v(xdut.xcore.cs)
+set run = $curplot
+setplot const
+let cs_read_v = {$run}.cs_level
+alter vwlin0 dc = 0
+alter vwlin16 dc = $&supply
+op
+let cs_level = v(xdut.xcore.cs)
+set run = $curplot
+setplot const
+let cs_search_v = {$run}.cs_level
+let cs_search_shift_mv = abs(cs_search_v - cs_read_v) * 1000
+echo "cs_read_v = $&cs_read_v"
+echo "cs_search_v = $&cs_search_v"
+echo "cs_search_shift_mv = $&cs_search_shift_mv"
 .endc
 .end

@@ -6,9 +6,14 @@
 vsupply vdd 0 {vdd}
 ibias vdd ibias 10u
 ven en 0 {vdd}
-xbias ibias en nbias pbias il vdd 0 bias
-xladder il vcasc tp vc tn 0 skew_ladder
-xota vc gl gl nbias vdd 0 gate_ota
+xbias ibias en nbias pbias il vr vdd 0 bias
+xladder il vr vcasc tp vc tn 0 skew_ladder
+xota glset gl gl nbias vdd 0 gate_ota
+
+* GATE-LINE SETPOINT
+* VR while the reference pair is read, as in the searches, and VC for the cells.
+rsetpoint_c vc glset 1e12
+rsetpoint_r vr glset 1
 
 * GATE INPUT
 * One differential source drives the cells' and the reference pair's gates, split evenly about GL.
@@ -192,6 +197,8 @@ while target < 18
   else
     let cell = target - 2
     alter vwlr dc = 0
+    alter rsetpoint_c 1
+    alter rsetpoint_r 1e12
     alter rstraight_a 1
     alter rstraight_b 1
     alter rexchange_a 1e12

@@ -6,8 +6,8 @@
 vsupply vdd 0 {vdd}
 ibias vdd ibias 10u
 ven en 0 {vdd}
-xbias ibias en nbias pbias il vdd 0 bias
-xladder il vcasc tp vc tn 0 skew_ladder
+xbias ibias en nbias pbias il vr vdd 0 bias
+xladder il vr vcasc tp vc tn 0 skew_ladder
 xota vc gl gl nbias vdd 0 gate_ota
 
 * SELECTED CELL

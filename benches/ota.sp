@@ -25,11 +25,11 @@ ven en 0 {vdd}
 * BLOCKS
 * The instances follow bakpuf_analog, except that the follower tie of the OTA is
 * opened at INN for the probe below.
-xbias ibias en nbias pbias feed vdd 0 bias
+xbias ibias en nbias pbias feed vr vdd 0 bias
 vladder feed il 0                            $ ammeter for the ladder current
-xladder il vcasc tp vc tn 0 skew_ladder
-xota vc ninn gl nbias vdd 0 gate_ota
-xmux gl tp tn norm skp skn wlin16 0 ga gb gr vdd 0 skew_mux
+xladder il vr vcasc tp vc tn 0 skew_ladder
+xota glset ninn gl nbias vdd 0 gate_ota
+xmux gl tp tn vc vr norm skp skn wlin16 0 ga gb gr glset vdd 0 skew_mux
 CwGL gl 0 40f                                $ wire estimate, OTA to mux and reference gates
 xwl wlin0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wlin16 0 vcasc wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9
 + wl10 wl11 wl12 wl13 wl14 wl15 wlr wlx vdd 0 wl_drv

@@ -8,14 +8,15 @@ bakpuf trim: reference pair, preamplifier, DAC and latch
 vsupply vdd 0 {vdd}
 ibias vdd ibias 10u
 ven en 0 {vdd}
-xbias ibias en nbias pbias il vdd 0 bias
-xladder il vcasc tp vc tn 0 skew_ladder
-xota vc gl gl nbias vdd 0 gate_ota
+xbias ibias en nbias pbias il vr vdd 0 bias
+xladder il vr vcasc tp vc tn 0 skew_ladder
+* The reference pair is read as in the searches, with the gate line on VR.
+xota vr gl gl nbias vdd 0 gate_ota
 
 * REFERENCE PAIR, STRAIGHT OR EXCHANGED CASCODES
 * The resistors stand for the word-line drivers, which put VCASC on one select and VSS on the
 * other.
-vgra gra gl dc 0
+vgra gra gl dc 0 ac 1
 vgrb grb gl dc 0
 xref bla blb gra grb wlr wlx cs 0 puf_refpair
 rwlr_on vcasc wlr 1
@@ -40,7 +41,8 @@ vlclk lclk_source 0 pulse({vdd} 0 1n 0.2n 0.2n 100n 200n)
 rlclk lclk_source lclk 100
 xlatch bla blb lclk dout vdd 0 sa_latch
 
-.options noinit
+* KLU gives wrong .noise results in this ngspice.
+.options noinit sparse
 
 .control
 set num_threads=1
@@ -53,6 +55,57 @@ setplot const
 let vhigh = 0.7 * supply
 let vlow = 0.3 * supply
 let undecided = 0
+
+* READ NOISE
+* The pair straight at the start code and zero input, as a search's first read. The gain to
+* the bit lines refers both densities to the gates, and side A ahead pulls BLA down.
+let open = 1e12
+let short = 1
+alter vcode4 dc = $&supply
+alter rwlr_on = $&short
+alter rwlr_off = $&open
+alter rwlx_on = $&open
+alter rwlx_off = $&short
+let output_low = 0
+let output_high = 0
+let common = 0
+alter vgra dc = -0.5m
+op
+let const.output_low = v(bla) - v(blb)
+destroy all
+setplot const
+alter vgra dc = 0.5m
+op
+let const.output_high = v(bla) - v(blb)
+let const.common = (v(bla) + v(blb)) / 2
+destroy all
+setplot const
+alter vgra dc = 0
+let gain = (output_low - output_high) / 1m
+echo "gain $&gain"
+noise v(bla, blb) vgra dec 20 1k 100g
+setplot noise1
+wrdata noise_preamp.txt onoise_spectrum
+destroy all
+setplot const
+alter vcode4 dc = 0
+
+* The latch alone, at the bit lines' common mode, as a second circuit, which setcirc then
+* leaves for the first.
+source trim_latch.sp
+alter vlatch_cm dc = $&common
+let latch_split = 0
+op
+let const.latch_split = abs(v(xlatch_eval.outa) - v(xlatch_eval.outb))
+destroy all
+setplot const
+echo "latch_split $&latch_split"
+noise v(xlatch_eval.outa, xlatch_eval.outb) vlatch_in dec 20 1k 100g
+setplot noise1
+wrdata noise_latch.txt inoise_spectrum
+destroy all
+setplot const
+setcirc 2
 
 * SETTINGS
 * One bisection for each setting: the pair straight at every code (connection 0), exchanged
@@ -163,6 +216,7 @@ meas dc crossing when difference=0
 echo "crossing 1 $&crossing"
 destroy all
 setplot const
+
 echo "undecided $&undecided"
 .endc
 .end

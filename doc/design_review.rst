@@ -256,11 +256,11 @@ and the front end's operating points taken at every corner.
      - A second cascode pair with crossed drains (WLX), drawn beside the first in the
        reference pair, and two searches whose mean cancels the pair's offset (G1). The trim
        bench replays both searches on its 20 samples, with the pair read through each
-       cascode pair, and the worst sample leaves 0.51 mV at a matched cell (schematic). The
-       search still runs at the higher CS, and the replay has no read noise yet. Both are
-       listed as open.
-     - trim bench's 20 samples at slow_cold (search_residual, each sample); LVS of the drawn
-       core with the new cascodes
+       cascode pair and the read noise of the sample (G3). While WLR or WLX is high the
+       gate-line OTA follows VR, which a second ladder string sets over a replica of one
+       reference unit, so the search runs at a read's CS.
+     - trim bench's 20 samples at slow_cold (search_residual, each sample); core_dc at every
+       corner (search_cs_shift); LVS of the drawn core with the new cascodes
    * - A3
      - The latch's input pair, its cross-coupled pairs and the reference cascodes are single
        devices in the schematic but two fingers in the layout. The kit bins its models by
@@ -331,8 +331,10 @@ Review of the plan for the column's release
        within an LSB of an end is not flagged.
      - logic bench cases "within an LSB past the end, amplifier 16.2 mV" and "... -16.2 mV"
        (no CAL_FAIL, reads as normal) and "beyond the end, amplifier ... mV". On the whole
-       circuit, the cal bench's third calibration past the range (cal_status). The replay of
-       the search with the model's read noise is not built yet and is listed as open.
+       circuit, the cal_fail bench past the range (cal_fail_flag). The trim bench replays
+       both searches in 2000 seeded start-ups a sample, each read with the noise that the
+       model's method gives at the sample's operating point, and search_residual holds the
+       residual that 99 % of them stay within.
    * - G4
      - With LOCK high, KEYRD still takes MASK_IN from outside, and a dropped cell reads 0, so
        clearing MASK_IN[i] leaves the key unchanged exactly when cell i holds 0. Whoever can

@@ -1,10 +1,10 @@
 .subckt bakpuf_analog VDD VSS IBIAS EN NORM SKP SKN WLIN0 WLIN1 WLIN2 WLIN3 WLIN4 WLIN5 WLIN6 WLIN7 WLIN8 WLIN9 WLIN10 WLIN11 WLIN12 WLIN13 WLIN14 WLIN15 WLIN16 WLIN17 CODE0 CODE1 CODE2 CODE3 CODE4 CAL END LCLK DOUT
 
 * BIAS AND GATE LINE
-xbias IBIAS EN NBIAS PBIAS IL VDD VSS bias
-xladder IL VCASC TP VC TN VSS skew_ladder
-xota VC GL GL NBIAS VDD VSS gate_ota
-xmux GL TP TN NORM SKP SKN WLIN16 WLIN17 GA GB GR VDD VSS skew_mux
+xbias IBIAS EN NBIAS PBIAS IL VR VDD VSS bias
+xladder IL VR VCASC TP VC TN VSS skew_ladder
+xota GLSET GL GL NBIAS VDD VSS gate_ota
+xmux GL TP TN VC VR NORM SKP SKN WLIN16 WLIN17 GA GB GR GLSET VDD VSS skew_mux
 CwGL GL VSS 40f                        $ wire estimate, OTA to mux and reference gates
 
 * WORD LINES

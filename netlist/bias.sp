@@ -1,4 +1,4 @@
-.subckt bias IBIAS EN NBIAS PBIAS IL VDD VSS
+.subckt bias IBIAS EN NBIAS PBIAS IL IR VDD VSS
 
 * ENABLE
 XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -32,6 +32,9 @@ XMP1 IL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps
 XMP2 IL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMP3 IL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMP4 IL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* REFERENCE-GATE FEED
+XMP5 IR PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; one copy of the reference, 2.5 uA
 
 * POWER-DOWN CLAMPS
 XMNOFF NBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,4 +1,4 @@
-.subckt skew_ladder IL VCASC TP VC TN VSS
+.subckt skew_ladder IL VR VCASC TP VC TN VSS
 
 * STEP
 * The skew s = 2 vstep = 30 mV keeps 72 % of 256 cells at tt (make sigma, sigma X 87.8 mV with
@@ -23,6 +23,18 @@ XRB TN FOOT VSS sky130_fd_pr__res_high_po_0p35 l=33.7    ; Rb = 34.5 kOhm, Rs + 
 * Two cell-sized devices at 5 uA each, the current of one side of a balanced cell.
 XMR0 FOOT FOOT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMR1 FOOT FOOT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* REFERENCE-GATE STRING
+* The calibration searches buffer VR onto the gate line instead of VC. The reference pair's
+* long units take their current at a lower Vgs than a cell, 0.06 V lower at fast_hot and
+* 0.18 V at slow_cold, and on VC the search ran at that much higher a CS than a read. Over a
+* replica of one unit at a side's current density, VR keeps CS within 15 mV of a read at tt,
+* slow_cold and fast_hot, and the rest is the short cell's larger body effect.
+XRR0 VR R1 VSS sky130_fd_pr__res_high_po_0p35 l=32   ; four of 33 kOhm carry 2.5 uA
+XRR1 R1 R2 VSS sky130_fd_pr__res_high_po_0p35 l=32
+XRR2 R2 R3 VSS sky130_fd_pr__res_high_po_0p35 l=32
+XRR3 R3 FOOTR VSS sky130_fd_pr__res_high_po_0p35 l=32
+XMFR FOOTR FOOTR VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8.33 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; one reference unit at 2.5 uA
 
 * DECOUPLING
 XCD VCASC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30        ; about 1.8 pF against word-line kicks

@@ -1,4 +1,4 @@
-.subckt skew_mux GL TP TN NORM SKP SKN WLR WLX GA GB GR VDD VSS
+.subckt skew_mux GL TP TN VC VR NORM SKP SKN WLR WLX GA GB GR GLSET VDD VSS
 
 * SELECT INVERTERS
 XMINORMP NORMB NORM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -79,5 +79,13 @@ XMSMBP TP ENMB GB VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=
 XMSRN GL ENR GR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; wider for the 1.8 pF reference gates
 XMSRP GL ENRB GR VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMSRCL GR PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; holds the reference gates at VSS
+
+
+* GATE-LINE SETPOINT
+* While either reference select is high the OTA follows VR, so the searches run at a read's CS.
+XMSVCN VC WLRB GLSET VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSVCP VC REF GLSET VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMSVRN VR REF GLSET VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSVRP VR WLRB GLSET VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends skew_mux

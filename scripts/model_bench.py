@@ -23,8 +23,6 @@ CELL_PAIRS = 256
 REFERENCE_PAIRS = 32
 REFERENCE_SHARE = 40             # the reference pairs see a fortieth of the cells' sweep
 AGREEMENT_CELLS = 16
-NOISE_LOW_HZ = 1e3               # about a millisecond from calibration to a read
-DECISION_NS = 4.0                # LCLK falling to DOUT sampled, as in the trim bench
 
 
 # DECKS
@@ -103,21 +101,6 @@ def parse_points(text, tag):
     return points
 
 
-def integrated_rms(path, high_hz=np.inf):
-    """rms of a noise density written by wrdata, from NOISE_LOW_HZ up to high_hz."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise pm.MeasureError(f"{path}: {error}") from error
-    if data.shape[1] != 2 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
-        raise pm.MeasureError(f"{path}: expected a finite noise density")
-    frequency, density = data[:, 0], data[:, 1]
-    band = (frequency >= NOISE_LOW_HZ) & (frequency <= high_hz)
-    if band.sum() < 10 or np.any(density[band] <= 0):
-        raise pm.MeasureError(f"{path}: the noise density is missing or not positive in the band")
-    return float(np.sqrt(np.trapezoid(density[band] ** 2, frequency[band])))
-
-
 def column_parameters(directory, text):
     points = parse_points(text, "column")
     names = ("skew_v", "bitline_v", "cell_current_a", "cell_conductance_s", "gain",
@@ -136,8 +119,8 @@ def column_parameters(directory, text):
             if gain < 1 or lsb <= 0 or point["cell_conductance_s"] <= 0:
                 raise pm.MeasureError(f"implausible gain, LSB or conductance at {celsius:g} C, {supply:g} V")
             label = f"{celsius:g}_{supply:g}"
-            preamp = integrated_rms(directory / f"noise_preamp_{label}.txt") / gain
-            latch = integrated_rms(directory / f"noise_latch_{label}.txt", 1 / (2 * DECISION_NS * 1e-9)) / gain
+            preamp = pm.integrated_rms(directory / f"noise_preamp_{label}.txt") / gain
+            latch = pm.integrated_rms(directory / f"noise_latch_{label}.txt", 1 / (2 * pm.DECISION_NS * 1e-9)) / gain
             table["skew_mv"][t, v] = point["skew_v"] * 1e3
             table["m_mv"][t, v] = point["cell_current_a"] / point["cell_conductance_s"] * 1e3
             table["gain"][t, v] = gain
@@ -237,7 +220,7 @@ def main():
     # PARAMETERS
     print("model: every block simulated from its schematic at this corner, mismatch on for the pair and")
     print("       agreement runs only; 1/f noise counted from "
-          f"{NOISE_LOW_HZ:g} Hz, latch noise up to 1/(2 x {DECISION_NS:g} ns)")
+          f"{pm.NOISE_LOW_HZ:g} Hz, latch noise up to 1/(2 x {pm.DECISION_NS:g} ns)")
     print(f"  sigma dVth of the cell pair: {parameters.sigma_vth_mv:.2f} mV ({CELL_PAIRS} pairs, seed {MISMATCH_SEED})")
     print(f"  sigma of the reference pair: {parameters.sigma_reference_mv:.3f} mV ({REFERENCE_PAIRS} pairs)")
     print(f"  skew s at 25 C, 1.8 V: {parameters.skew_mv:.2f} mV")

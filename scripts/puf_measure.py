@@ -5,6 +5,11 @@ class MeasureError(Exception):
     pass
 
 
+NOISE_LOW_HZ = 1e3               # about a millisecond from calibration to a read
+DECISION_NS = 4.0                # LCLK falling to DOUT sampled, as in the trim bench
+READS_BY_BIT = (3, 3, 1, 1, 1)   # the controller's reads at bits 0 to 4 of a search
+
+
 # WAVEFORMS
 
 def read_wrdata(path, names):
@@ -116,3 +121,35 @@ def replay_search(offset_by_code, bits=5):
     if offset_by_code.size != 1 << bits:
         raise MeasureError(f"need one offset for each of {1 << bits} codes")
     return search_code(lambda code: offset_by_code[code] > 0, bits)
+
+
+def replay_noisy_search(offset_by_code, noise_mv, rng, bits=5):
+    """Code that one search ends on when every read adds a normal noise of noise_mv rms and
+    a bit is decided by the majority of its reads."""
+    offset_by_code = np.asarray(offset_by_code, dtype=float)
+    if offset_by_code.size != 1 << bits:
+        raise MeasureError(f"need one offset for each of {1 << bits} codes")
+
+    def reads_one(trial):
+        reads = READS_BY_BIT[(trial & -trial).bit_length() - 1]
+        ones = np.count_nonzero(offset_by_code[trial] + rng.normal(0.0, noise_mv, reads) > 0)
+        return ones > reads // 2
+
+    return search_code(reads_one, bits)
+
+
+# READ NOISE
+
+def integrated_rms(path, high_hz=np.inf):
+    """rms of a noise density written by wrdata, from NOISE_LOW_HZ up to high_hz."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if data.shape[1] != 2 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: expected a finite noise density")
+    frequency, density = data[:, 0], data[:, 1]
+    band = (frequency >= NOISE_LOW_HZ) & (frequency <= high_hz)
+    if band.sum() < 10 or np.any(density[band] <= 0):
+        raise MeasureError(f"{path}: the noise density is missing or not positive in the band")
+    return float(np.sqrt(np.trapezoid(density[band] ** 2, frequency[band])))

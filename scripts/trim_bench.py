@@ -18,6 +18,9 @@ EXCHANGED_CODES = (0, START_CODE, CODES - 1)
 BRACKET_MV = 40.0                                 # the deck's bisection: 10 steps over +-40 mV
 STEPS = 10
 
+LATCH_SPLIT_V = 0.1                               # the noise latch's outputs apart, at most
+START_UPS = 2000                                  # seeded start-ups replayed with read noise
+RESIDUAL_QUANTILE = 99.0                          # percent of start-ups that search_residual covers
 JOBS = ("straight", "exchanged", "cal")           # the deck's connection numbers
 CROSSINGS = ("dc_straight", "dc_exchanged")
 FAILURE = re.compile(r"error|fail|interrupt|could not|unknown|no such|not available|too small|singular|abort",
@@ -27,6 +30,7 @@ FAILURE = re.compile(r"error|fail|interrupt|could not|unknown|no such|not availa
 # DECK
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "trim.sp"
+LATCH_DECK = DECK.with_name("trim_latch.sp")                # loaded by the deck as a second circuit
 
 
 def subcircuits(netlist_text):
@@ -48,7 +52,8 @@ def run_folder(directory, header, netlist):
         if link.is_symlink() or link.exists():
             link.unlink()
         link.symlink_to(target)
-    (directory / "trim.sp").write_text(DECK.read_text())
+    for deck in (DECK, LATCH_DECK):
+        (directory / deck.name).write_text(deck.read_text())
 
 
 # RESULTS
@@ -61,15 +66,18 @@ def simulation_errors(log_text):
 def parse_flips(log_text):
     """Flip points in mV: one per code for each drain connection, and the straight one with CAL high at the start code."""
     flips = {"straight": np.full(CODES, np.nan), "exchanged": np.full(CODES, np.nan), "cal": np.nan,
-             "dc_straight": np.nan, "dc_exchanged": np.nan}
+             "dc_straight": np.nan, "dc_exchanged": np.nan, "gain": np.nan, "latch_split": np.nan}
     undecided = None
     for line in log_text.splitlines():
         words = line.split()
-        if not words or words[0] not in ("flip", "crossing", "undecided") or words[1:2] == ["="]:
+        if not words or words[0] not in ("flip", "crossing", "undecided", "gain", "latch_split") or words[1:2] == ["="]:
             continue
         try:
             if words[0] == "undecided" and len(words) == 2:
                 undecided = int(float(words[1]))
+                continue
+            if words[0] in ("gain", "latch_split") and len(words) == 2:
+                flips[words[0]] = float(words[1])
                 continue
             if words[0] == "flip" and len(words) == 4:
                 connection, code, value = JOBS[int(float(words[1]))], int(float(words[2])), float(words[3]) * 1e3
@@ -92,6 +100,10 @@ def parse_flips(log_text):
         raise pm.MeasureError(f"{int(np.isnan(every).sum())} flip points missing")
     if np.any(np.abs(every) > BRACKET_MV * (1 - 2.0 ** (1 - STEPS))):
         raise pm.MeasureError("a flip point lies at the edge of the bracket")
+    if not flips["gain"] > 1:
+        raise pm.MeasureError("the preamplifier's gain is missing or not above 1")
+    if not flips["latch_split"] <= LATCH_SPLIT_V:
+        raise pm.MeasureError("the evaluating latch is missing or not near its balanced point")
     if undecided is None:
         raise pm.MeasureError("the count of undecided reads is missing")
     if undecided:
@@ -99,7 +111,17 @@ def parse_flips(log_text):
     return flips
 
 
-def trim_figures(flips):
+def read_noise_mv(directory, gain):
+    """rms noise of one read at the gates in mV, taken as the model takes it: the
+    preamplifier's output noise and the latch's input noise up to 1/(2 x the decision time),
+    each referred to the gates by the preamplifier's gain."""
+    preamp = pm.integrated_rms(directory / "noise_preamp.txt") / gain
+    latch = pm.integrated_rms(directory / "noise_latch.txt", 1 / (2 * pm.DECISION_NS * 1e-9)) / gain
+    return {"noise_preamp_mv": preamp * 1e3, "noise_latch_mv": latch * 1e3,
+            "read_noise_mv": np.hypot(preamp, latch) * 1e3}
+
+
+def trim_figures(flips, noise_mv, seed=1):
     """Offsets in mV that a matched cell sees at each code, and the figures taken from them.
 
     With a the offset that the amplifier and DAC leave for a matched cell (positive favours
@@ -119,10 +141,22 @@ def trim_figures(flips):
     # CAL only adds a fixed current on side B, so its shift at the start code holds for every
     # code. The mean of the two codes is applied with CAL as its last bit.
     cal_shift = flips["cal"] - straight[START_CODE]
-    first = pm.replay_search(-straight - cal_shift)
-    second = pm.replay_search(-straight - 2 * reference_pair - cal_shift)
+    seen_straight = -straight - cal_shift
+    seen_exchanged = -straight - 2 * reference_pair - cal_shift
+
+    def residual(first, second):
+        return offset[(first + second + 1) // 2] - (cal_shift if (first + second) % 2 else 0.0)
+
+    first = pm.replay_search(seen_straight)
+    second = pm.replay_search(seen_exchanged)
     searched = (first + second + 1) // 2
-    residual = offset[searched] - (cal_shift if (first + second) % 2 else 0.0)
+
+    # Every start-up draws its own read noise, so each sample's residual is a spread over
+    # seeded start-ups, and the row holds the quantile that RESIDUAL_QUANTILE of them stay within.
+    rng = np.random.default_rng(seed)
+    noisy = np.array([residual(pm.replay_noisy_search(seen_straight, noise_mv, rng),
+                               pm.replay_noisy_search(seen_exchanged, noise_mv, rng))
+                      for _ in range(START_UPS)])
 
     # The DC crossing of the bit lines leaves out the latch, so the rest of the offset at the
     # start code is the latch's, referred to the gates through the preamplifier.
@@ -134,7 +168,10 @@ def trim_figures(flips):
         "offset_after_abs_mv": abs(offset[best]),
         "offset_before_abs_mv": abs(0.5 * (offset[START_CODE - 1] + offset[START_CODE])),
         "offset_before_mv": 0.5 * (offset[START_CODE - 1] + offset[START_CODE]),
-        "search_residual_abs_mv": abs(residual),
+        "search_residual_abs_mv": float(np.percentile(np.abs(noisy), RESIDUAL_QUANTILE)),
+        "search_residual_rms_mv": float(np.sqrt(np.mean(noisy ** 2))),
+        "search_residual_worst_mv": float(np.max(np.abs(noisy))),
+        "search_residual_noiseless_abs_mv": abs(residual(first, second)),
         "best_code": best,
         "search_code": searched,
         "search_codes_apart": abs(first - second),
@@ -180,7 +217,8 @@ def main():
 
     try:
         flips = parse_flips(text)
-        figures = trim_figures(flips)
+        noise = read_noise_mv(directory, flips["gain"])
+        figures = {**trim_figures(flips, noise["read_noise_mv"]), **noise, "gain": flips["gain"]}
     except pm.MeasureError as error:
         raise SystemExit(f"trim: {error}, see {directory / 'trim.log'}")
     write_table(directory / "trim.csv", flips, figures["reference_pair_mv"])

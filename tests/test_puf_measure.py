@@ -121,11 +121,47 @@ def test_search_polarity_matters():
 def test_replay_needs_every_code():
     with pytest.raises(pm.MeasureError):
         pm.replay_search(np.zeros(31))
+    with pytest.raises(pm.MeasureError):
+        pm.replay_noisy_search(np.zeros(31), 1.0, np.random.default_rng(1))
+
+
+def test_noisy_replay_without_noise_is_the_plain_replay():
+    rng = np.random.default_rng(3)
+    for offset in (-7.3, -0.2, 0.0, 4.4, 20.0):
+        by_code = offset + (np.arange(32) - 15.5) * 1.1
+        assert pm.replay_noisy_search(by_code, 0.0, rng) == pm.replay_search(by_code)
+
+
+class CountingNormal:
+    def __init__(self):
+        self.sizes = []
+
+    def normal(self, mean, sigma, size):
+        self.sizes.append(size)
+        return np.zeros(size)
+
+
+def test_noisy_replay_reads_as_the_controller_votes():
+    rng = CountingNormal()
+    pm.replay_noisy_search((np.arange(32) - 15.5) * 1.1, 1.0, rng)
+    assert rng.sizes == [1, 1, 1, 3, 3]
+
+
+@pytest.mark.parametrize("noise_mv, ends_high", [(1.0, 0.0675), (2.0, 0.2268), (0.5, 0.0015)])
+def test_noisy_replay_last_bit_known_answer(noise_mv, ends_high):
+    """Every trial but the last is 9 mV or more from zero, and code 15 leaves +1 mV, so the
+    search ends on 15 only when the majority of its three reads at 15 come out 0:
+    1 - p^3 - 3 p^2 (1 - p), with p = Phi(1 mV / noise)."""
+    by_code = (np.arange(32) - 14.9) * 10.0
+    rng = np.random.default_rng(7)
+    codes = np.array([pm.replay_noisy_search(by_code, noise_mv, rng) for _ in range(20000)])
+    assert set(codes) <= {14, 15}
+    assert np.mean(codes == 15) == pytest.approx(ends_high, abs=0.006)
 
 
 # TRIM BENCH
 
-def trim_log(straight, exchanged, cal, undecided=0, static=(0.9, 1.1)):
+def trim_log(straight, exchanged, cal, undecided=0, static=(0.9, 1.1), gain=9.5):
     """A log as benches/trim.sp echoes it: connection 0 straight, 1 exchanged, 2 CAL high."""
     lines = ["Circuit: bakpuf trim", "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000"]
     lines += [f"flip 0 {code} {value * 1e-3:.6g}" for code, value in enumerate(straight)]
@@ -133,7 +169,7 @@ def trim_log(straight, exchanged, cal, undecided=0, static=(0.9, 1.1)):
     lines += [f"flip 2 {tb.START_CODE} {cal * 1e-3:.6g}"]
     lines += [f"crossing            =  {static[0] * 1e-3:.6e}", f"crossing 0 {static[0] * 1e-3:.6g}",
               f"crossing            =  {static[1] * 1e-3:.6e}", f"crossing 1 {static[1] * 1e-3:.6g}",
-              f"undecided {undecided}"]
+              f"gain {gain}", "latch_split 0.011", f"undecided {undecided}"]
     return "\n".join(lines) + "\n"
 
 
@@ -157,12 +193,13 @@ def test_parse_flips_known_answer():
     assert flips["cal"] == pytest.approx(cal, abs=1e-4)
     assert flips["dc_straight"] == pytest.approx(0.9, abs=1e-4)
     assert flips["dc_exchanged"] == pytest.approx(1.1, abs=1e-4)
+    assert flips["gain"] == pytest.approx(9.5)
 
 
 def test_parse_flips_refuses_garbled_lines():
     straight, exchanged, cal = trim_case()
     text = trim_log(straight, exchanged, cal)
-    for bad in ("flip 0 3 oops", "flip 5 3 0.001", "flip 0 32 0.001", "flip 0 3", "crossing 4 0.001"):
+    for bad in ("flip 0 3 oops", "flip 5 3 0.001", "flip 0 32 0.001", "flip 0 3", "crossing 4 0.001", "gain x"):
         with pytest.raises(pm.MeasureError):
             tb.parse_flips(text + bad + "\n")
 
@@ -180,6 +217,14 @@ def test_parse_flips_refuses_missing_or_doubtful_flips():
         tb.parse_flips(text.replace("crossing 1 ", "crossed 1 "))
     with pytest.raises(pm.MeasureError):
         tb.parse_flips(trim_log(straight, exchanged, cal, undecided=2))
+    with pytest.raises(pm.MeasureError):
+        tb.parse_flips(text.replace("gain 9.5", ""))
+    with pytest.raises(pm.MeasureError):
+        tb.parse_flips(trim_log(straight, exchanged, cal, gain=0.5))
+    with pytest.raises(pm.MeasureError):
+        tb.parse_flips(text.replace("latch_split 0.011", ""))
+    with pytest.raises(pm.MeasureError):
+        tb.parse_flips(text.replace("latch_split 0.011", "latch_split 1.62"))
     edge = straight.copy()
     edge[0] = tb.BRACKET_MV * (1 - 2.0 ** -tb.STEPS)
     with pytest.raises(pm.MeasureError):
@@ -189,7 +234,7 @@ def test_parse_flips_refuses_missing_or_doubtful_flips():
 def test_trim_figures_known_answer():
     straight, exchanged, cal = trim_case()
     figures = tb.trim_figures({"straight": straight, "exchanged": exchanged, "cal": cal,
-                               "dc_straight": -0.3, "dc_exchanged": 0.5})
+                               "dc_straight": -0.3, "dc_exchanged": 0.5}, 0.0)
     assert figures["offset_after_abs_mv"] == pytest.approx(0.2)
     assert figures["best_code"] == 15
     assert figures["offset_before_abs_mv"] == pytest.approx(0.3)
@@ -197,6 +242,8 @@ def test_trim_figures_known_answer():
     # the straight search alone ends on code 16 (0.8 mV), and the exchanged one cancels the pair
     assert figures["search_code"] == 15
     assert figures["search_residual_abs_mv"] == pytest.approx(0.2)
+    assert figures["search_residual_noiseless_abs_mv"] == pytest.approx(0.2)
+    assert figures["search_residual_worst_mv"] == pytest.approx(0.2)
     assert figures["search_codes_apart"] == 2
     assert figures["lsb_mv"] == pytest.approx(1.0)
     assert figures["reference_pair_mv"] == pytest.approx(-0.9)
@@ -241,6 +288,6 @@ def test_trim_figures_reference_pair_from_three_codes():
     drift = np.linspace(0.0, 0.2, 32)
     flips = {"straight": straight - drift, "exchanged": exchanged - drift, "cal": cal,
              "dc_straight": 0.0, "dc_exchanged": 0.0}
-    figures = tb.trim_figures(flips)
+    figures = tb.trim_figures(flips, 0.0)
     assert figures["reference_pair_spread_mv"] == pytest.approx(0.2)
     assert figures["reference_pair_mv"] == pytest.approx(-0.9 + 0.1, abs=0.01)

@@ -182,10 +182,10 @@ def test_integrated_rms_known_answer(tmp_path):
     frequency = np.logspace(2, 9, 141)
     np.savetxt(path, np.column_stack([frequency, np.full(frequency.size, 1e-6)]))
     # a flat 1 uV/rtHz from 1 kHz to 1 MHz
-    assert mb.integrated_rms(path, 1e6) == pytest.approx(1e-6 * np.sqrt(1e6 - 1e3), rel=1e-9)
+    assert pm.integrated_rms(path, 1e6) == pytest.approx(1e-6 * np.sqrt(1e6 - 1e3), rel=1e-9)
     path.write_text("1 2\n3 x\n")
     with pytest.raises(pm.MeasureError):
-        mb.integrated_rms(path)
+        pm.integrated_rms(path)
 
 
 def test_read_blocks(tmp_path):

@@ -11,11 +11,12 @@ core `puf_core`, laid out by a Magic script from the kit's device generators.
 ```
  IBIAS ─► bias ──NBIAS/PBIAS──► tails, bleed replica, DAC reference, ladder feed
             │ EN cuts IBIAS and every mirror
-            ▼ 10 uA
-   skew_ladder (res_high_po) ─ VCASC ──────────────► wl_drv ─► WL[15:0], WLR
+            ▼ 10 uA, 2.5 uA
+   skew_ladder (res_high_po) ─ VCASC ──────────────► wl_drv ─► WL[15:0], WLR, WLX
      TP = VC + 15 mV ─┐
      VC ─► gate_ota ──┼─ GL ──────────────────────┐
-     TN = VC - 15 mV ─┘                           ▼ GR (VSS while WLR is low)
+     TN = VC - 15 mV ─┘                           ▼ GR (VSS while WLR and WLX are low)
+     (VR in place of VC while WLR or WLX is high)
                    skew_mux ── GA, GB ─► 16 x puf_cell   puf_refpair    (puf_core, drawn)
                    NORM/SKP/SKN            │ BLA, BLB       │ CS
                                            ▼                ▼

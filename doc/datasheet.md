@@ -69,6 +69,14 @@ exchanged search follows at once, because a read's first cycle already lets the 
 settle. The search and every cell read decide at the same instant, 75 ns after the bit lines
 are released.
 
+While WLR or WLX is high, the gate-line OTA follows VR in place of VC. The reference pair's
+long units take their current at a lower gate-source voltage than a cell, by 0.06 V at
+fast_hot and 0.18 V at slow_cold, and on VC the searches ran at that much higher a CS than a
+read. The tail sink's current follows its drain voltage and the diode loads carry the
+difference, so the amplifier's offset moved with CS. VR sits over a replica of one reference
+unit fed with 2.5 uA, as VC sits over a replica of a cell, and the searches run at a read's
+CS (search_cs_shift).
+
 The code in use is the mean of the two results c1 and c2, with CAL as its half LSB. With
 s = c1 + c2, CODE = (s + 1) >> 1 and CAL = s[0], so an odd sum lands exactly half-way
 through CAL's unit and CAL stays set after CAL_DONE. The pair's offset cancels in the mean,

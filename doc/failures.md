@@ -483,3 +483,32 @@ Each failure met while building the column, with its cause and the fix that was 
 - Cause: `scripts/plot_read.py` kept its own copy of the read deck's column order, and the deck
   had gained CAL_FAIL and REFUSED.
 - Fix: the plot takes the order from the column benches' own list.
+
+## Calibration searches at a higher CS than a read
+
+- Symptom: with the reference pair's gates on GL, CS sat 0.06 V (fast_hot) to 0.18 V
+  (slow_cold) higher during a search than under a matched cell. In eight mismatch samples of
+  the trim bench at slow_cold, moving the pair's gates down by 0.177 V changed the amplifier's
+  offset by -0.18 to +0.09 mV (sigma 0.09 mV, scratch copies of the deck, schematic).
+- Cause: the pair's long units take their current at a lower gate-source voltage than a short
+  cell. The tail sink's current follows its drain voltage, and the diode loads carry what the
+  tail and the bleeds miss each other by, so the diodes' gain and the latch's share of the
+  offset moved with CS.
+- Fix: a second string in `skew_ladder` from a 2.5 uA copy of the bias reference, over a
+  replica of one reference unit, sets VR, and the skew mux puts VR on the OTA's input while
+  WLR or WLX is high. core_dc at slow_cold (schematic) gives 14.5 mV between the two CS
+  levels. The rest is the cell's larger body effect.
+
+## Latch noise beside the trim circuit landed on a regenerated state
+
+- Symptom: the first trim run with read noise gave a latch noise of 820 to 940 mV at the gates
+  in 7 of 20 samples and about 1 mV in the others, so the noisy replay's residual reached 16 mV.
+- Cause: the evaluating latch that gives the input noise shared the trim deck's operating
+  point. That point needs gmin stepping, which ran the latch into one of its regenerated
+  states, and .noise then linearised a railed latch. The same latch alone at the same common
+  mode converged straight to its balanced point (outputs 11 mV apart), but not with its
+  inputs at 0.7 or 0.8 V.
+- Fix: the latch is a second deck (`benches/trim_latch.sp`) that the trim deck loads as a
+  second circuit for the noise analysis and then leaves, with a nodeset at half the supply on
+  its outputs, which keeps the balanced point for inputs from 0.6 to 0.9 V. The bench checks
+  that the latch's outputs lie within 0.1 V of each other, and fails otherwise.
