@@ -395,8 +395,8 @@ def decision_common(time, wave, reads, vdd):
     return float(np.min(pm.sample(time, common, decision_times(time, wave, reads, vdd))))
 
 
-def ramp_residual(inputs, bits, injected_mv=0.0):
-    """Flip point of a rising ramp less the offset it is scored against.
+def ramp_residual(inputs, bits):
+    """Flip point of a rising ramp, which a cell's read after calibration scores against zero.
 
     A ramp that never flips puts the flip point beyond its end, so the residual is given as
     half a step past that end, a bound on its size that keeps its sign.
@@ -406,9 +406,9 @@ def ramp_residual(inputs, bits, injected_mv=0.0):
     if len(set(bits)) == 1 and bits[0] in (0, 1):
         step = inputs[1] - inputs[0]
         beyond = inputs[-1] + step / 2 if bits[0] == 0 else inputs[0] - step / 2
-        print(f"ramp around {injected_mv:g} mV never flipped: residual is a bound")
-        return beyond - injected_mv
-    return pm.flip_point(inputs, bits) - injected_mv
+        print(f"ramp from {inputs[0]:g} to {inputs[-1]:g} mV never flipped: residual is a bound")
+        return beyond
+    return pm.flip_point(inputs, bits)
 
 
 def cal_figures(directory, bench="cal"):

@@ -118,25 +118,25 @@ def test_failing_calibration_reads_after_the_end_check():
 # CALIBRATION RAMP
 
 def test_ramp_residual_known_answer():
-    inputs = [5.0, 5.5, 6.0, 6.5, 7.0]
-    assert cb.ramp_residual(inputs, [0, 0, 0, 1, 1], 6.3) == pytest.approx(-0.05)
-    assert cb.ramp_residual(inputs, [0, 1, 1, 1, 1], 4.3) == pytest.approx(0.95)
+    inputs = [-1.0, -0.5, 0.0, 0.5, 1.0]
+    assert cb.ramp_residual(inputs, [0, 0, 0, 1, 1]) == pytest.approx(0.25)
+    assert cb.ramp_residual(inputs, [0, 1, 1, 1, 1]) == pytest.approx(-0.75)
 
 
 def test_ramp_that_never_flips_gives_a_signed_bound():
-    inputs = [5.0, 5.5, 6.0]
+    inputs = [-0.5, 0.0, 0.5]
     # flip above the ramp's end, and below its start
-    assert cb.ramp_residual(inputs, [0, 0, 0], 5.5) == pytest.approx(0.75)
-    assert cb.ramp_residual(inputs, [1, 1, 1], 5.5) == pytest.approx(-0.75)
+    assert cb.ramp_residual(inputs, [0, 0, 0]) == pytest.approx(0.75)
+    assert cb.ramp_residual(inputs, [1, 1, 1]) == pytest.approx(-0.75)
 
 
 def test_ramp_that_chatters_or_is_short_fails():
     with pytest.raises(pm.MeasureError):
-        cb.ramp_residual([1.0, 2.0, 3.0], [0, 1, 0], 2.0)
+        cb.ramp_residual([1.0, 2.0, 3.0], [0, 1, 0])
     with pytest.raises(pm.MeasureError):
-        cb.ramp_residual([1.0], [0], 1.0)
+        cb.ramp_residual([1.0], [0])
     with pytest.raises(pm.MeasureError):
-        cb.ramp_residual([1.0, 2.0], [0, 2], 1.0)
+        cb.ramp_residual([1.0, 2.0], [0, 2])
 
 
 # DECISION MARGIN
