@@ -35,17 +35,6 @@ module puf_ctrl (
   output logic        CAL_FAIL
 );
 
-  localparam int SETTLE_CYCLES = 16;
-  localparam int VOTED_BITS    = 2;    // low bits decided by three reads, the rest by one
-
-  typedef enum logic [2:0] {
-    START  = 3'd0,
-    SETTLE = 3'd1,
-    SEARCH = 3'd2,
-    CHECK  = 3'd3,
-    DONE   = 3'd4
-  } phase_t;
-
   // INPUT CLOCK GATE
   // EN is a static power-down control, so a plain AND stops every clock in the block and the
   // clock-gate cells below see no edge in power-down. An edge made by EN rising while CLK is
@@ -67,26 +56,21 @@ module puf_ctrl (
       sync_first <= 1'b0;
       run        <= 1'b0;
     end else begin
-      sync_first <= 1'b1;
+      sync_first <= async_reset_n;   // high whenever it clocks, and needs no tie cell
       run        <= sync_first;
     end
   end
 
   // STATE
-  phase_t      phase;
-  logic [3:0]  count;         // settling cycles, then read steps of one bit
-  logic [2:0]  bit_index;
-  logic [2:0]  ones;          // reads of 1 for the bit under test
-  logic        exchanged;     // second search, reference pair read exchanged
-  logic [4:0]  straight_code; // result of the first search
-  logic        cal_read;      // latch evaluates in this cycle for the search
+  // The calibration phase is read from the outputs: WLR in the settle and the straight search,
+  // WLX in the exchanged search and the end check, END in the end check and CAL_DONE after.
+  logic [2:1]  count;         // read cycles of one bit, above user_read as bit 0
+  logic        last_read;     // result of the last read
+  logic        user_read;     // latch evaluates in this cycle
   logic        read_first;    // first cycle of a cell read, latch in reset
-  logic        user_read;     // latch evaluates in this cycle for a cell read
   logic        busy;          // enrolment or key read under way
   logic        enrolling;     // the command under way is an enrolment
-  logic [4:0]  cell_index;    // next cell of the command, 16 once every cell is taken
-  logic        minus;         // next enrolment read is the one at -s
-  logic        plus_bit;      // result of the read at +s
+  logic [4:0]  index;         // settle cycles, then the straight code, then the next cell
 
   // REQUESTS
   // A raw read is taken while RD is high, and ENROL or KEYRD only at its rising edge, seen
@@ -107,48 +91,67 @@ module puf_ctrl (
   logic       engine_read;
   logic [3:0] read_cell;
   logic [1:0] read_skew;
-  logic [2:0] vote;
-  logic       voted;
-  logic [3:0] last_count;
-  logic       majority;
-  logic [4:0] decided_code;
-  logic [5:0] code_sum;
-  logic       at_end;
 
   assign enrol_rise = ENROL && !enrol_last;
   assign keyrd_rise = KEYRD && !keyrd_last;
-  assign ready      = CAL_DONE && !CAL_FAIL && !read_first && !busy;
+  assign ready      = !(!CAL_DONE || CAL_FAIL || read_first || busy);
 
   assign accept  = RD && ready && (SKEW != 2'b11) && !LOCK;
-  assign command = ready && !accept && ((enrol_rise && !KEYRD && !LOCK) || (keyrd_rise && !ENROL));
+  assign command = ready && !(RD && (SKEW != 2'b11) && !LOCK)
+                   && ((enrol_rise && !KEYRD && !LOCK) || (keyrd_rise && !ENROL));
   assign refuse  = (RD && (LOCK || CAL_FAIL || SKEW == 2'b11)) || ((enrol_rise || keyrd_rise) && !command);
 
   // Enrolment reads follow each other every two cycles. A key read waits for each result,
-  // which is shifted into KEY, before it looks at the next cell's bit in KEY[0].
-  assign advance = busy && !cell_index[4] && !read_first && (enrolling || !user_read);
+  // which is shifted into KEY, before it looks at the next cell's bit in KEY[0]. SKP holds
+  // from an enrolment's read at +s until its read at -s is issued, so it marks that read.
+  assign advance = busy && !index[4] && !read_first && (enrolling || !user_read);
   assign issue   = advance && (enrolling || KEY[0]);
-  assign finish  = busy && cell_index[4] && !read_first && !user_read;
+  assign finish  = busy && index[4] && !(read_first || user_read);
 
   assign engine_read = accept || issue;
-  assign read_cell   = busy ? cell_index[3:0] : ADDR;
-  assign read_skew   = busy ? (enrolling ? {minus, !minus} : 2'b00) : SKEW;
+  assign read_cell   = busy ? index[3:0] : ADDR;
+  assign read_skew   = busy ? (enrolling ? {SKP, !SKP} : 2'b00) : SKEW;
 
-  // SEARCH ARITHMETIC
-  // The two codes are added in six bits. Their mean is the sum shifted right, rounded up, with
-  // CAL as its half LSB, so an odd sum falls exactly half-way through CAL's unit.
-  assign vote           = ones + {2'b00, SA};
-  assign voted          = (phase == CHECK) || (bit_index < 3'(VOTED_BITS));
-  assign last_count     = voted ? 4'd5 : 4'd1;
-  assign majority       = voted ? (vote >= 3'd2) : (vote >= 3'd1);
-  assign code_sum       = {1'b0, straight_code} + {1'b0, decided_code};
-  assign at_end         = (code_sum == 6'd0) || (code_sum == 6'd62);
+  // SEARCH CONTROL
+  // The bit under test is the lowest set bit of CODE. Bits 1 and 0 and the end check are
+  // decided by three reads, the rest by one. A search read takes an idle cycle and a read
+  // cycle with user_read set, as a cell read does, so both decide 75 ns after the bit lines
+  // are released.
+  logic       starting;
+  logic       settling;
+  logic       searching;
+  logic       voted;
+  logic       decide;
+  logic       majority;
+  logic [4:0] probe;
+  logic [4:0] decided_code;
+  logic       empty;
 
-  always_comb begin
-    decided_code = CODE;
-    // SA = 1 means side A carries too much, so a majority of 1 clears the bit.
-    if (majority)
-      decided_code[bit_index] = 1'b0;
-  end
+  assign starting  = !WLR && !WLX && !CAL_DONE;
+  assign settling  = WLR && !index[4];
+  assign searching = !starting && !settling && !CAL_DONE;
+  assign voted     = END || (CODE[1:0] != 2'b00);
+  assign decide    = user_read && searching && (count[2] || !voted);
+
+  // SA = 1 means side A carries too much, so a majority of 1 clears the bit. The count skips
+  // from 3 to 6 when the first two reads agree, and the second read is then the majority.
+  assign majority     = (count[2] && count[1]) ? last_read : SA;
+  assign probe        = CODE & ~(CODE - 5'd1);
+  assign empty        = CODE == 5'd0;
+  assign decided_code = CODE & ~(probe & {5{majority}});
+
+  // MEAN OF THE TWO CODES
+  // The straight code waits in index. The mean is their sum shifted right, rounded up, with
+  // CAL as its half LSB, so an odd sum falls exactly half-way through CAL's unit. The last
+  // decision has CODE[0] set, so the exchanged code's LSB is !majority.
+  logic [4:0] mean;
+  logic [5:0] sum;
+  logic       at_end;
+
+  assign sum    = index + {CODE[4:1], !majority} + 6'd1;
+  assign mean   = sum[5:1];
+  assign at_end = (index == 5'd0 && CODE[4:1] == 4'd0 && majority)
+                  || (index == 5'd31 && CODE[4:1] == 4'hf && !majority);
 
   // CORE CLOCK GATE
   // The core clock runs only while a search, a command or a read is pending, RD is high, or
@@ -158,7 +161,7 @@ module puf_ctrl (
   logic core_enable;
   logic core_clk;
 
-  assign core_enable = run && ((phase != DONE) || read_first || user_read || DVALID || busy
+  assign core_enable = run && (!CAL_DONE || read_first || user_read || DVALID || busy
                                || RD || (ENROL != enrol_last) || (KEYRD != keyrd_last));
 
   sky130_fd_sc_hd__dlclkp_1 core_gate (.CLK(clk_run), .GATE(core_enable), .GCLK(core_clk));
@@ -166,102 +169,61 @@ module puf_ctrl (
   // SEARCH
   always_ff @(posedge core_clk or negedge async_reset_n) begin
     if (!async_reset_n) begin
-      phase         <= START;
-      count         <= '0;
-      bit_index     <= 3'd4;
-      ones          <= '0;
-      cal_read      <= 1'b0;
-      exchanged     <= 1'b0;
-      straight_code <= '0;
-      CODE          <= '0;
-      WLR           <= 1'b0;
-      WLX           <= 1'b0;
-      CAL           <= 1'b0;
-      END           <= 1'b0;
-      CAL_DONE      <= 1'b0;
-      CAL_FAIL      <= 1'b0;
+      count      <= '0;
+      last_read  <= 1'b0;
+      CODE       <= '0;
+      WLR        <= 1'b0;
+      WLX        <= 1'b0;
+      CAL        <= 1'b0;
+      END        <= 1'b0;
+      CAL_DONE   <= 1'b0;
+      CAL_FAIL   <= 1'b0;
     end else begin
-      case (phase)
-        START: begin
-          phase <= SETTLE;
-          count <= '0;
-          WLR   <= 1'b1;
-          CAL   <= 1'b1;
-          CODE  <= 5'b10000;
-        end
+      if (searching && !decide)
+        count <= (count + {1'b0, user_read}) | {1'b0, count[1] && last_read == SA};
+      else
+        count <= '0;
 
-        SETTLE: begin
-          count <= count + 4'd1;
-          if (count == 4'(SETTLE_CYCLES - 1)) begin
-            phase     <= SEARCH;
-            count     <= '0;
-            bit_index <= 3'd4;
-            ones      <= '0;
-          end
-        end
+      // an enrolment's read at -s finds the result of its read at +s here
+      if (user_read)
+        last_read <= SA;
 
-        SEARCH: begin
-          // A search read takes two cycles, as a cell read does, so both decide 75 ns after
-          // the bit lines are released: an idle cycle (even count) and a read cycle (odd).
-          if (count == last_count) begin
-            CODE     <= decided_code;
-            count    <= '0;
-            ones     <= '0;
-            cal_read <= 1'b0;
-            if (bit_index != 3'd0) begin
-              bit_index           <= bit_index - 3'd1;
-              CODE[bit_index - 1] <= 1'b1;
-            end else if (!exchanged) begin
-              // The exchanged search starts at once. The bit lines settle in its first read's
-              // idle cycle, as they do for a cell read.
-              exchanged     <= 1'b1;
-              straight_code <= decided_code;
-              bit_index     <= 3'd4;
-              CODE          <= 5'b10000;
-              WLR           <= 1'b0;
-              WLX           <= 1'b1;
-            end else begin
-              CODE <= 5'((code_sum + 6'd1) >> 1);
-              CAL  <= code_sum[0];
-              if (at_end) begin
-                phase <= CHECK;
-                END   <= 1'b1;
-              end else begin
-                phase    <= DONE;
-                WLX      <= 1'b0;
-                CAL_DONE <= 1'b1;
-              end
-            end
-          end else begin
-            count    <= count + 4'd1;
-            cal_read <= ~count[0];
-            if (count[0])
-              ones <= vote;
-          end
-        end
+      if (starting) begin
+        WLR  <= 1'b1;
+        CAL  <= 1'b1;
+      end
 
-        CHECK: begin
+      // a clear CODE takes its first trial code here as well
+      if (starting || (decide && !END && !CODE[0]))
+        CODE <= decided_code | {empty, probe[4:1]};
+
+      if (decide) begin
+        if (END) begin
           // END moves the trim one LSB past the end in use. A majority that still reads the
           // wrong way (0 at code 31, 1 at code 0) leaves an offset outside the trim range.
-          if (count == last_count) begin
-            phase    <= DONE;
-            count    <= '0;
-            ones     <= '0;
-            cal_read <= 1'b0;
-            WLX      <= 1'b0;
-            END      <= 1'b0;
-            CAL_DONE <= 1'b1;
-            CAL_FAIL <= majority != CODE[4];
+          WLX      <= 1'b0;
+          END      <= 1'b0;
+          CAL_DONE <= 1'b1;
+          CAL_FAIL <= majority != CODE[4];
+        end else if (!CODE[0]) begin
+          // the next trial code is set above
+        end else if (!WLX) begin
+          // The exchanged search starts at once. The bit lines settle in its first read's
+          // idle cycle, as they do for a cell read.
+          CODE <= 5'b10000;
+          WLR  <= 1'b0;
+          WLX  <= 1'b1;
+        end else begin
+          CODE <= mean;
+          CAL  <= index[0] == majority;
+          if (at_end) begin
+            END <= 1'b1;
           end else begin
-            count    <= count + 4'd1;
-            cal_read <= ~count[0];
-            if (count[0])
-              ones <= vote;
+            WLX      <= 1'b0;
+            CAL_DONE <= 1'b1;
           end
         end
-
-        default: ;
-      endcase
+      end
     end
   end
 
@@ -275,10 +237,7 @@ module puf_ctrl (
     end else begin
       enrol_last <= ENROL;
       keyrd_last <= KEYRD;
-      if (refuse)
-        REFUSED <= 1'b1;
-      else if (accept || command)
-        REFUSED <= 1'b0;
+      REFUSED    <= refuse || (REFUSED && !accept && !command);
     end
   end
 
@@ -286,7 +245,7 @@ module puf_ctrl (
   // A read holds its word line for two cycles and the latch decides in the second, 75 ns
   // after the word line rises, because the bit lines settle in about four time constants of
   // their 100 fF. A request in the second cycle is ignored. NORM parks the gate lines on GL
-  // between reads once the block is running. Reads made for a command give no DVALID.
+  // between reads once the block is running. Reads for a command or a search give no DVALID.
   always_ff @(posedge core_clk or negedge async_reset_n) begin
     if (!async_reset_n) begin
       read_first <= 1'b0;
@@ -295,9 +254,9 @@ module puf_ctrl (
       DVALID     <= 1'b0;
     end else begin
       read_first <= engine_read;
-      user_read  <= read_first;
-      DVALID     <= user_read && !busy;
-      if (user_read && !busy)
+      user_read  <= read_first || (searching && !decide && !user_read);
+      DVALID     <= user_read && !busy && !searching;
+      if (user_read && !busy && !searching)
         DOUT <= SA;
     end
   end
@@ -315,7 +274,7 @@ module puf_ctrl (
       SKP  <= 1'b0;
       SKN  <= 1'b0;
     end else begin
-      WL   <= engine_read ? 16'd1 << read_cell : '0;
+      WL   <= busy ? (issue ? 16'd1 << index[3:0] : '0) : (accept ? 16'd1 << ADDR : '0);
       NORM <= !engine_read || (read_skew == 2'b00);
       SKP  <= engine_read && (read_skew == 2'b01);
       SKN  <= engine_read && (read_skew == 2'b10);
@@ -327,17 +286,14 @@ module puf_ctrl (
     if (!async_reset_n) begin
       busy        <= 1'b0;
       enrolling   <= 1'b0;
-      cell_index  <= '0;
-      minus       <= 1'b0;
-      plus_bit    <= 1'b0;
+      index       <= '0;
       ENROL_DONE  <= 1'b0;
       KEY_VALID   <= 1'b0;
     end else begin
       if (command) begin
         busy        <= 1'b1;
         enrolling   <= ENROL;
-        cell_index  <= '0;
-        minus       <= 1'b0;
+        index       <= '0;
         if (ENROL)
           ENROL_DONE <= 1'b0;
         else
@@ -352,18 +308,14 @@ module puf_ctrl (
           KEY_VALID <= 1'b1;
       end
 
-      if (advance) begin
-        if (enrolling && !minus) begin
-          minus <= 1'b1;
-        end else begin
-          minus      <= 1'b0;
-          cell_index <= cell_index + 5'd1;
-        end
-      end
+      if (advance && !(enrolling && !SKP))
+        index <= index + 5'd1;
 
-      // the read at +s decides in its second cycle, and SKP stays set until its result is taken
-      if (SKP)
-        plus_bit <= SA;
+      // the settle counts in index, which then holds the straight code until a command
+      if (settling)
+        index <= index + 5'd1;
+      if (decide && CODE[0] && !WLX)
+        index <= {CODE[4:1], !majority};
     end
   end
 
@@ -377,8 +329,8 @@ module puf_ctrl (
   logic mask_clk;
   logic key_clk;
 
-  assign mask_shift = busy && enrolling && user_read && SKN;
-  assign key_shift  = (command && KEYRD) || (busy && !enrolling && (user_read || (advance && !KEY[0])));
+  assign mask_shift = busy && user_read && SKN;
+  assign key_shift  = (command && !ENROL) || (busy && !enrolling && (user_read || (advance && !KEY[0])));
 
   sky130_fd_sc_hd__dlclkp_1 mask_gate (.CLK(core_clk), .GATE(mask_shift), .GCLK(mask_clk));
   sky130_fd_sc_hd__dlclkp_1 key_gate (.CLK(core_clk), .GATE(key_shift), .GCLK(key_clk));
@@ -387,7 +339,7 @@ module puf_ctrl (
     if (!async_reset_n)
       MASK <= '0;
     else
-      MASK <= {plus_bit ~^ SA, MASK[15:1]};
+      MASK <= {last_read ~^ SA, MASK[15:1]};
   end
 
   always_ff @(posedge key_clk or negedge async_reset_n) begin
@@ -412,7 +364,7 @@ module puf_ctrl (
   logic clk_run_n;
   logic latch_gclk;
 
-  assign latch_enable = cal_read | user_read;
+  assign latch_enable = user_read;
   assign clk_run_n    = ~clk_run;
 
   sky130_fd_sc_hd__dlclkp_1 latch_gate (.CLK(clk_run_n), .GATE(latch_enable), .GCLK(latch_gclk));
