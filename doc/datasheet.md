@@ -199,8 +199,15 @@ Magic extraction (capacitance only) and every other block from its schematic. Ro
 
 Every row is met. Three of the project's own items stay open in `signoff/pending`: the
 calibration searches still run with CS about 0.18 V higher than a cell read, the trim bench
-replays the two searches without read noise, and the synthesised controller has 401 cells
-against the plan's 300.
+replays the two searches without read noise, and the controller's cell count. The last has
+been met since this run, because `scripts/synth_ctrl.sh` now gives 300 cells, the plan's
+budget.
+
+The controller was reduced from 401 to 300 cells after this run, with the same behaviour at
+its pins in every cycle. The supply, margin and flow rows above come from the 401-cell netlist
+and have not been run again. `make flow` on the 300-cell controller routes without violations,
+with setup and hold slack of 5.065 and 0.230 ns at the slow corner and 8.213 and 0.221 ns at
+the fast corner.
 
 The calibration reads the reference pair straight and then exchanged through a second cascode
 pair, and the code in use is the mean of the two results, so a cell no longer inherits the
@@ -227,7 +234,7 @@ Other figures of the same run:
 | noise at the gates, preamplifier and latch (the latch's share an estimate from .noise) | 1.60 mV rms at worst | tt | schematic (model bench) |
 | DAC LSB at the cell gates, 20 samples | 0.93 to 1.22 mV | slow_cold | schematic (trim) |
 | controller current while reading, idle, in calibration | 21.1 uA, 1.49 uA, 23.1 uA (reltol 5e-4) | tt | controller as standard cells (supply) |
-| synthesised controller | 401 sky130_fd_sc_hd cells, 5 of them dlclkp_1 | | Yosys (`make ctrl-spice` in the same run) |
+| synthesised controller | 300 sky130_fd_sc_hd cells, 5 of them dlclkp_1 | | Yosys (`scripts/synth_ctrl.sh`, after the run) |
 | drawn core | 10622 um2 | | layout (bakpuf_core) |
 
 The model's assumptions are sigma(dbeta/beta) = 9.2 % (an n-channel A_beta of 2.3 %um from

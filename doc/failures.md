@@ -439,8 +439,19 @@ Each failure met while building the column, with its cause and the fix that was 
 - Cause: the second search keeps the first code (5 flip-flops), and the exchange, end-check
   state, WLX, END and CAL_FAIL add six more. The 6-bit sum, the rounded mean and the end
   comparison add about 90 gates.
-- Fix: none yet. `make flow` at the same commit still meets timing at both corners and routes
-  without violations at that size.
+- Fix: the calibration phase is now read from WLR, WLX, END and CAL_DONE, the settle count
+  and the straight code are kept in the command's cell counter, and the bit under test is the
+  lowest set bit of CODE. The three reads of a bit are counted above the latch's read flag,
+  and the count skips ahead when the first two agree, so one flip-flop holds the last result
+  for the vote and for the enrolment's read at +s. SKP marks the enrolment's read at -s.
+  `scripts/synth_ctrl.sh` now gives 300 cells (83 flip-flops, 5 dlclkp_1, 5 TRIM buffers),
+  and `make logic` passes unchanged. An unbounded equivalence check (SymbiYosys, abc pdr)
+  against the RTL at 0b87afc found no difference at any output. `make flow` routes without
+  violations, with setup and hold slack of 5.065 and 0.230 ns at the slow corner and 8.213
+  and 0.221 ns at the fast corner.
+- Note: the count is sensitive to how the RTL is written. Rewrites with the same logic moved
+  it between 300 and 312 cells, so a later edit of the controller should be checked against
+  the budget again.
 
 ## Layout fault's route against the latch's metal
 
