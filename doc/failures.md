@@ -445,8 +445,9 @@ Each failure met while building the column, with its cause and the fix that was 
   and the count skips ahead when the first two agree, so one flip-flop holds the last result
   for the vote and for the enrolment's read at +s. SKP marks the enrolment's read at -s.
   `scripts/synth_ctrl.sh` now gives 300 cells (83 flip-flops, 5 dlclkp_1, 5 TRIM buffers),
-  and `make logic` passes unchanged. An unbounded equivalence check (SymbiYosys, abc pdr)
-  against the RTL at 0b87afc found no difference at any output. `make flow` routes without
+  and `make logic` passes unchanged. An unbounded equivalence check (SymbiYosys, abc pdr, a
+  scratch setup that is not part of the project) against the RTL at 0b87afc found no
+  difference at any output. `make flow` routes without
   violations, with setup and hold slack of 5.065 and 0.230 ns at the slow corner and 8.213
   and 0.221 ns at the fast corner.
 - Note: the count is sensitive to how the RTL is written. Rewrites with the same logic moved
