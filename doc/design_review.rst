@@ -154,8 +154,8 @@ project's benches under other stimulus. Six cases were shown beyond the rows.
      - The core clock and the word-line, mask and key registers are gated by
        sky130_fd_sc_hd__dlclkp_1 cells, which the flow times as clock-gating checks, and the
        core clock stops while nothing is pending. The synthesised controller reaches
-       CAL_DONE at cycle 49 at reltol = 1e-3 and 1e-4.
-     - supply bench at 1e-3 (ctrl_cal_cycles_loose); margin bench at 1e-4 by hand
+       CAL_DONE at cycle 55 at reltol = 5e-4 and 1e-4.
+     - supply bench at 5e-4 (ctrl_cal_cycles_loose); margin bench at 1e-4 by hand
        (``make ctrl-margin``, ctrl_cal_cycles); flow bench
    * - D6
      - The bit lines jump above VDD when the latch resets and dip at each decision, common

@@ -101,7 +101,7 @@ for the end check, switched to IDA at code 31 and to IDB at code 0 while END is 
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone at eacb475 (both
+The figures below come from one whole `.ci/run` on a clean clone at 11a2f57 (both
 `signoff run` configurations, SIGNOFF PASS and SIGNOFF PASS), except where the run column
 names another command. Corners
 are tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and
@@ -109,8 +109,8 @@ fast_hot (ff, 1.98 V, 125 C, low). The drawn core is simulated from its Magic ex
 (capacitance only) in every whole-circuit bench, and the other blocks from their schematics
 with junction areas. signoff's own table calls these runs "on the schematic" because most
 blocks are, so the source column says which part was extracted. The trim and model benches
-place single blocks and simulate their schematics. Every row is met, and the project's own open items are listed in
-`signoff/pending`. The datasheet (`doc/datasheet.md`) holds the same table with each row's
+place single blocks and simulate their schematics. Every row is met, and `signoff/pending`
+is empty. The datasheet (`doc/datasheet.md`) holds the same table with each row's
 limit in the specification's terms.
 
 | figure | limit | result | corner | run | source |
@@ -121,28 +121,29 @@ limit in the specification's terms.
 | bit-line common mode at the decision | at least 0.8 V (project) | 0.859 V | slow_cold | read | extracted core |
 | DC gain from the cell gates to the bit lines, codes 0, 16, 31 | at least 5 (project) | 8.98 | slow_cold (worst) | core_dc | extracted core |
 | bit-line common mode, codes 0, 16, 31 | at least 0.8 V (project) | 0.868 V | slow_cold | core_dc | extracted core |
-| DC gain at the selected cell's flip point, 20 mismatch samples | at least 5 (project) | 5.91 (lowest sample) | slow_cold | core_dc | extracted core |
-| bit-line common mode at the flip point, same samples | at least 0.8 V (project) | 0.841 V (lowest sample) | slow_cold | core_dc | extracted core |
+| DC gain at the selected cell's flip point, 20 mismatch samples | at least 5 (project) | 6.84 (lowest sample) | slow_cold | core_dc | extracted core |
+| bit-line common mode at the flip point, same samples | at least 0.8 V (project) | 0.833 V (lowest sample) | slow_cold | core_dc | extracted core |
 | offset at code 16 with no mismatch | at most 1.5 mV (project) | 0.55 to 0.75 mV | every corner | core_dc | extracted core |
+| CS with the reference pair selected for a search, against a matched cell's read, code 16 | at most 30 mV (project) | 2.1 to 14.5 mV | slow_cold (worst) | core_dc | extracted core |
 | offset after calibration at a cell's gates, against a bench current on a bit line | at most 2 mV; 1 mV (project) | 0.625 mV (0.125 mV at tt and slow_cold) | fast_hot (worst) | cal | extracted core |
 | cycles from reset release to CAL_DONE | at most 64 | 55 | every corner | cal | extracted core |
 | CAL_FAIL and REFUSED low after calibrations in range | 0 flags (project) | 0 | every corner | cal | extracted core |
 | calibration past the range: CAL_FAIL, REFUSED, both raw reads refused | 0 flags (project) | 0, CAL_DONE at cycle 61 (at most 64) | tt | cal_fail | extracted core |
-| offset left by the best trim code, 20 mismatch samples | at most 2 mV | 0.53 mV | slow_cold | trim | schematic |
-| offset left by the replayed straight and exchanged searches, same samples, no read noise | at most 2 mV (project) | 0.51 mV | slow_cold | trim | schematic |
-| offset before trim, same samples | (stretch, reported) | 0.01 to 2.79 mV, sigma 1.43 mV (project: at most 1.95) | slow_cold | trim | schematic |
-| nearer end of the trim range, same samples | at least 8.8 mV (project, 4.5 sigma) | 12.29 mV | slow_cold | trim | schematic |
-| OTA phase margin, worst of NORM, SKP and calibration | at least 55 deg | 83.6 deg | fast_hot (worst) | ota | extracted core as load |
+| offset left by the best trim code, 20 mismatch samples | at most 2 mV | 0.55 mV | slow_cold | trim | schematic |
+| offset left by the replayed straight and exchanged searches with read noise, what 99 % of 2000 start-ups stay within, same samples | at most 2 mV (project) | 1.76 mV (0.39 mV without noise) | slow_cold | trim | schematic |
+| offset before trim, same samples | (stretch, reported) | 0.08 to 2.24 mV, sigma 0.98 mV (project: at most 1.95) | slow_cold | trim | schematic |
+| nearer end of the trim range, same samples | at least 8.8 mV (project, 4.5 sigma) | 12.60 mV | slow_cold | trim | schematic |
+| OTA phase margin, worst of NORM, SKP and calibration | at least 55 deg | 82.9 deg | tt (worst) | ota | extracted core as load |
 | ladder feed current | 9.5 to 10.5 uA (project) | 9.62 to 10.21 uA | slow_cold to fast_hot | ota | schematic |
-| supply current while reading, bench bias included | at most 100 uA | 71.9 uA, of which the controller 21.1 uA | tt | supply | extracted core |
-| supply current in power-down, clock running | at most 200 nA (stretch) | 30.8 nA, of which bench-side output buffers 23.2 nA | tt | supply | extracted core |
+| supply current while reading, bench bias included | at most 100 uA | 70.5 uA, of which the controller 17.2 uA | tt | supply | extracted core |
+| supply current in power-down, clock running | at most 200 nA (stretch) | 30.1 nA, of which bench-side output buffers 23.2 nA | tt | supply | extracted core |
 | enrolment mask and key errors, offsets of 10 mV and 60 mV | 0 | 0 and 0 (8 of 16 kept) | tt | enrol | extracted core, sequencer in d_cosim |
 | cells kept at s = 30 mV, arrays of 4096 | at least 65 % | 70.3 % | tt | model | model |
 | worst bit error rate of kept cells over temperature and supply | at most 1 % | 0.015 % with the assumptions, 0 % on kit data alone | tt | model | model |
-| decision threshold, transistors against the model, 16 cells | at most 1 mV | 0.23 mV | tt | model | model and schematic |
+| decision threshold, transistors against the model, 16 cells | at most 1 mV | 0.078 mV | tt | model | model and schematic |
 | correlation of cells sharing one amplifier | at most 0.05 (stretch) | 0.013 | tt | model | model |
 | controller testbench failures and unknowns after reset | 0 and 0 | 0 and 0 | none | logic | RTL in Icarus |
-| controller setup and hold slack, slow and fast Liberty corners | at least 0 ns | 4.94 and 0.221 ns; 8.17 and 0.217 ns | none | flow | routed controller |
+| controller setup and hold slack, slow and fast Liberty corners | at least 0 ns | 5.07 and 0.230 ns; 8.21 and 0.221 ns | none | flow | routed controller |
 | controller routing violations | 0 | 0 | none | flow | routed controller |
 | drawn core: DRC errors (KLayout and Magic), LVS | 0, match | 0, match | none | bakpuf_core | layout |
 | drawn core: sign errors of +/-3 mV reads, bench-side trim | 0 | 0 | slow_cold | core_read | extracted core |
@@ -174,31 +175,31 @@ from fresh runs) and by `make layout-plot`.
 
 ### Run times
 
-Each bench at one corner, in the CI run at eacb475 on 8 cores with the main configuration on
-eight jobs and the drawn core's on two beside it. The whole `.ci/run` took 23.3 minutes,
+Each bench at one corner, in the CI run at 11a2f57 on 8 cores with the main configuration on
+eight jobs and the drawn core's on two beside it. The whole `.ci/run` took 24.3 minutes,
 against an aim of 30.
 
 | bench | time at one corner |
 |---|---|
-| read (7.3 us with the controller in d_cosim) | 3.3 to 4.1 min |
-| cal (two calibrations and two ramps, 10.3 us) | 4.3 to 4.8 min |
-| cal_fail (one calibration past the range and two refused reads) | 1.4 min |
-| enrol (calibration, enrolment and key read) | 4.8 min |
-| supply (whole circuit, the controller at reltol 5e-4 and power-down, side by side) | 13.1 min |
-| trim, one mismatch sample | 2.0 to 2.7 min |
-| model | 2.5 min |
-| flow (two OpenROAD threads) | 3.9 min |
-| core_dc, a corner or a mismatch sample | 8 to 35 s |
+| read (7.3 us with the controller in d_cosim) | 3.7 to 4.4 min |
+| cal (two calibrations and two ramps, 10.3 us) | 4.7 to 5.3 min |
+| cal_fail (one calibration past the range and two refused reads) | 1.7 min |
+| enrol (calibration, enrolment and key read) | 5.9 min |
+| supply (whole circuit, the controller at reltol 5e-4 and power-down, side by side) | 11.7 min |
+| trim, one mismatch sample | 2.2 to 4.3 min |
+| model | 3.6 min |
+| flow (two OpenROAD threads) | 3.5 min |
+| core_dc, a corner or a mismatch sample | 10 to 40 s |
 | ota | 6 s |
 | core_read on the extracted core | 1.3 min |
 
 The supply bench is the longest, because its controller runs at transistor level for 82
 cycles, and signoff starts it after the trim samples, in the order of the specification's
 rows. Eight jobs for the main configuration bring that start forward, and the run ends with
-it. A second clean-clone run at 289e328 (documents and plots changed only) took 28.3 minutes,
-with every bench about 30 % slower than in the run above (supply 15.4 minutes, cal 6.6), so the
-margin to 30 minutes is thin, and the supply bench's transistor-level controller is where time
-can still be taken. The whole-circuit decks cap their time step at 2 ns, which left every read figure at tt
+it. An earlier clean-clone run at 289e328 took 28.3 minutes, with every bench about 30 %
+slower under other load on the machine (supply 15.4 minutes, cal 6.6), so the margin to 30
+minutes is thin, and the supply bench's transistor-level controller is where time can still
+be taken. The whole-circuit decks cap their time step at 2 ns, which left every read figure at tt
 within 0.003 mV of the 0.5 ns cap, and core_dc takes operating points instead of DC sweeps.
 
 ## Tools

@@ -156,7 +156,7 @@ cells that hold 0.
 
 ## Characteristics
 
-The figures come from one `.ci/run` on a clean clone at eacb475, both `signoff run`
+The figures come from one `.ci/run` on a clean clone at 11a2f57, both `signoff run`
 configurations, except where the run column names another command. Corners are tt (1.8 V,
 25 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V,
 125 C, low). "Extracted core" means the whole-circuit bench simulated `puf_core` from its
@@ -170,26 +170,27 @@ Magic extraction (capacitance only) and every other block from its schematic. Ro
 | core_read_sign: the same on the drawn core alone, bench-side trim | 0 | 0 | slow_cold | extracted core | core_read |
 | offset_after_cal: offset at a cell's gates after calibration, against a bench current on a bit line | at most 2 mV | 0.625 mV (0.125 mV at tt and slow_cold) | fast_hot (worst) | extracted core | cal |
 | cal_cycles: reset release to CAL_DONE | at most 64 | 55 | every corner | extracted core | cal |
-| offset_trimmed_mc: offset left by the best code, 20 mismatch samples | at most 2 mV | 0.53 mV | slow_cold | schematic | trim |
-| offset_before_trim: offset before trim, same samples (stretch) | reported | 0.01 to 2.79 mV | slow_cold | schematic | trim |
-| ota_phase_margin: gate-line OTA in NORM, SKP and calibration | at least 55 deg | 83.6 deg | fast_hot (worst) | extracted core as load | ota |
-| supply_read: supply current while reading | at most 100 uA | 71.9 uA, of which the controller 21.1 uA | tt | extracted core, controller as standard cells | supply |
-| supply_powerdown: power-down current (stretch) | at most 200 nA | 30.8 nA, of which bench-side output buffers 23.2 nA | tt | extracted core, controller as standard cells | supply |
+| offset_trimmed_mc: offset left by the best code, 20 mismatch samples | at most 2 mV | 0.55 mV | slow_cold | schematic | trim |
+| offset_before_trim: offset before trim, same samples (stretch) | reported | 0.08 to 2.24 mV | slow_cold | schematic | trim |
+| ota_phase_margin: gate-line OTA in NORM, SKP and calibration | at least 55 deg | 82.9 deg | tt (worst) | extracted core as load | ota |
+| supply_read: supply current while reading | at most 100 uA | 70.5 uA, of which the controller 17.2 uA | tt | extracted core, controller as standard cells | supply |
+| supply_powerdown: power-down current (stretch) | at most 200 nA | 30.1 nA, of which bench-side output buffers 23.2 nA | tt | extracted core, controller as standard cells | supply |
 | enrol_mask: cells kept or dropped against bench offsets of 10 and 60 mV | 0 errors | 0 (8 of 16 kept) | tt | extracted core, controller in d_cosim | enrol |
 | enrol_key (project): key bits from the key read-out | 0 errors | 0 | tt | extracted core, controller in d_cosim | enrol |
 | model_keep: cells kept at s = 30 mV, arrays of 4096 | at least 65 % | 70.3 % | tt | model | model |
 | model_ber: worst bit error rate of kept cells, -40 to 125 C, 1.62 to 1.98 V | at most 1 % | 0.015 % with the assumptions, 0 % on kit data alone | tt | model | model |
-| model_agreement: decision threshold, transistors against the model, 16 cells | at most 1 mV | 0.23 mV | tt | model and schematic | model |
+| model_agreement: decision threshold, transistors against the model, 16 cells | at most 1 mV | 0.078 mV | tt | model and schematic | model |
 | model_correlation: cells sharing one amplifier (stretch) | at most 0.05 | 0.013 | tt | model | model |
 | logic_bench, logic_reset: testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | none | RTL in Icarus | logic |
-| logic_setup_slow, logic_hold_slow: slack at the slow Liberty corner | at least 0 ns | 4.94 ns, 0.221 ns | ss, 1.60 V, 100 C | routed controller | flow |
-| logic_setup_fast, logic_hold_fast: slack at the fast Liberty corner | at least 0 ns | 8.17 ns, 0.217 ns | ff, 1.95 V, -40 C | routed controller | flow |
+| logic_setup_slow, logic_hold_slow: slack at the slow Liberty corner | at least 0 ns | 5.07 ns, 0.230 ns | ss, 1.60 V, 100 C | routed controller | flow |
+| logic_setup_fast, logic_hold_fast: slack at the fast Liberty corner | at least 0 ns | 8.21 ns, 0.221 ns | ff, 1.95 V, -40 C | routed controller | flow |
 | logic_routed: violations after detailed routing | 0 | 0 | none | routed controller | flow |
 | preamp_gain (project): DC gain, cell gates to bit lines, codes 0, 16, 31 | at least 5 | 8.98 | slow_cold (worst) | extracted core | core_dc |
-| preamp_gain_mismatch (project): the same at the selected cell's flip point, 20 mismatch samples | at least 5 | 5.91 (lowest sample) | slow_cold | extracted core | core_dc |
+| preamp_gain_mismatch (project): the same at the selected cell's flip point, 20 mismatch samples | at least 5 | 6.84 (lowest sample) | slow_cold | extracted core | core_dc |
 | dac_mid_offset (project): offset at code 16 with no mismatch | at most 1.5 mV | 0.75 mV | fast_hot (worst) | extracted core | core_dc |
 | bitline_level (project): bit-line common mode, codes 0, 16, 31 | at least 0.8 V | 0.868 V | slow_cold | extracted core | core_dc |
-| bitline_level_mismatch (project): bit-line common mode at the flip point, same samples | at least 0.8 V | 0.841 V (lowest sample) | slow_cold | extracted core | core_dc |
+| bitline_level_mismatch (project): bit-line common mode at the flip point, same samples | at least 0.8 V | 0.833 V (lowest sample) | slow_cold | extracted core | core_dc |
+| search_cs_shift (project): CS of a search against a matched cell's read, code 16 | at most 30 mV | 14.5 mV (2.1 mV at tt, 4.5 mV at fast_hot) | slow_cold (worst) | extracted core | core_dc |
 | read_bitline_level (project): bit-line common mode at the decision | at least 0.8 V | 0.859 V | slow_cold | extracted core | read |
 | read_decision_margin (project): BLA - BLB at the decision for 3 mV | at least 15 mV | 16.8 mV (19.3 mV at slow_cold) | fast_hot (worst) | extracted core | read |
 | read_decision_margin_ff_low (project): the same at ff, 1.62 V, 125 C | at least 15 mV | 17.8 mV | fast_hot at 1.62 V | extracted core | read |
@@ -197,31 +198,25 @@ Magic extraction (capacitance only) and every other block from its schematic. Ro
 | cal_status (project): CAL_FAIL and REFUSED low after both calibrations in range | 0 flags | 0 | every corner | extracted core | cal |
 | cal_fail_flag (project): CAL_FAIL and REFUSED set past the range, both raw reads refused | 0 flags | 0 | tt | extracted core | cal_fail |
 | cal_cycles_end_check (project): reset release to CAL_DONE with the end check | at most 64 | 61 | tt | extracted core | cal_fail |
-| search_residual (project): offset left by the replayed two searches, 20 samples, no read noise | at most 2 mV | 0.51 mV | slow_cold | schematic | trim |
-| trim_range (project): nearer end of the trim range, 20 samples | at least 8.8 mV | 12.29 mV | slow_cold | schematic | trim |
-| trim_offset_spread (project): sigma of the untrimmed offset, 20 samples | at most 1.95 mV | 1.43 mV | slow_cold | schematic | trim |
+| search_residual (project): offset left by the replayed two searches with read noise, what 99 % of 2000 start-ups stay within, 20 samples | at most 2 mV | 1.76 mV (0.39 mV without noise) | slow_cold | schematic | trim |
+| trim_range (project): nearer end of the trim range, 20 samples | at least 8.8 mV | 12.60 mV | slow_cold | schematic | trim |
+| trim_offset_spread (project): sigma of the untrimmed offset, 20 samples | at most 1.95 mV | 0.98 mV | slow_cold | schematic | trim |
 | ladder_current (project): ladder feed current | 9.5 to 10.5 uA | 9.62 to 10.21 uA | slow_cold to fast_hot | schematic | ota |
 | clock_coupling_balance (project): CLKB coupling into BLA less BLB | at most 0.02 fF | -0.003 fF | none | extracted core | core_read |
 | drawn core: DRC errors (KLayout and Magic), LVS | 0, match | 0, match | none | layout | bakpuf_core |
 | controller calibration at reltol 1e-4 | CAL_DONE by cycle 64 | 55 (calibration current 22.8 uA, 23.1 uA at reltol 5e-4), run at 28df7ef | tt | controller as standard cells | `make ctrl-margin` |
 
-Every row is met. Three of the project's own items stay open in `signoff/pending`: the
-calibration searches still run with CS about 0.18 V higher than a cell read, the trim bench
-replays the two searches without read noise, and the controller's cell count. The last has
-been met since this run, because `scripts/synth_ctrl.sh` now gives 300 cells, the plan's
-budget.
-
-The controller was reduced from 401 to 300 cells after this run, with the same behaviour at
-its pins in every cycle. The supply, margin and flow rows above come from the 401-cell netlist
-and have not been run again. `make flow` on the 300-cell controller routes without violations,
-with setup and hold slack of 5.065 and 0.230 ns at the slow corner and 8.213 and 0.221 ns at
-the fast corner.
+Every row is met, and `signoff/pending` is empty.
 
 The calibration reads the reference pair straight and then exchanged through a second cascode
 pair, and the code in use is the mean of the two results, so a cell no longer inherits the
-pair's own offset. In the trim bench's replay of both searches (schematic, 20 samples at
-slow_cold, the pair's mismatch included, no read noise) the worst sample leaves 0.51 mV at a
-matched cell (search_residual). The cal bench draws 400 nA from BLA and then 600 nA from BLB
+pair's own offset. The trim bench replays both searches on its 20 samples at slow_cold
+(schematic, the pair's mismatch included) in 2000 seeded start-ups each. Every read adds a
+normal noise of the sample's own read noise, 0.92 to 1.17 mV rms at the gates, taken by the
+model's method (the preamplifier's output noise from 1 kHz and the latch's input noise up to
+125 MHz, both over the preamplifier's gain). In the worst sample 99 % of start-ups leave at
+most 1.76 mV at a matched cell (search_residual), the rms is 0.48 to 0.69 mV, and the worst of
+all 40000 start-ups is 2.54 mV. Without noise the worst sample leaves 0.39 mV. The cal bench draws 400 nA from BLA and then 600 nA from BLB
 through calibration and reads, about +6 and -9 mV at the gates, and scores a cell's flip point
 against zero. The cal_fail bench draws 2.5 uA, past the range, and sees CAL_FAIL and REFUSED
 set and both raw reads refused.
@@ -240,9 +235,9 @@ Other figures of the same run:
 | sigma of the cell pair's threshold mismatch, 256 pairs | 78.9 mV | tt | schematic (model bench) |
 | skew s, over -40 to 125 C and 1.62 to 1.98 V | 30.4 mV (29.1 to 32.1 mV) | tt | schematic (model bench) |
 | noise at the gates, preamplifier and latch (the latch's share an estimate from .noise) | 1.60 mV rms at worst | tt | schematic (model bench) |
-| DAC LSB at the cell gates, 20 samples | 0.93 to 1.22 mV | slow_cold | schematic (trim) |
-| controller current while reading, idle, in calibration | 21.1 uA, 1.49 uA, 23.1 uA (reltol 5e-4) | tt | controller as standard cells (supply) |
-| synthesised controller | 300 sky130_fd_sc_hd cells, 5 of them dlclkp_1 | | Yosys (`scripts/synth_ctrl.sh`, after the run) |
+| DAC LSB at the cell gates, 20 samples | 0.93 to 1.17 mV | slow_cold | schematic (trim) |
+| controller current while reading, idle, in calibration | 17.2 uA, 1.54 uA, 17.7 uA (reltol 5e-4) | tt | controller as standard cells (supply) |
+| synthesised controller | 300 sky130_fd_sc_hd cells (budget 300), 5 of them dlclkp_1 | | Yosys (`make ctrl-spice` in the same run) |
 | drawn core | 10622 um2 | | layout (bakpuf_core) |
 
 The model's assumptions are sigma(dbeta/beta) = 9.2 % (an n-channel A_beta of 2.3 %um from
