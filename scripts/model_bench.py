@@ -208,7 +208,7 @@ def main():
             sigma_reference_mv=float(np.std(references, ddof=1)),
             skew_mv=float(column["skew_mv"][enrol]),
             m_mv=column["m_mv"], lsb_mv=column["lsb_mv"], noise_mv=column["noise_mv"],
-            sigma_beta=model.SIGMA_BETA, sigma_kappa_mv_per_k=model.SIGMA_KAPPA_MV_PER_K,
+            sigma_beta=model.SIGMA_BETA, sigma_kappa_mv_per_k=model.drift_bound_mv_per_k(np.std(cells, ddof=1)),
             sigma_nu_per_k=model.SIGMA_NU_PER_K)
     except model.ModelError as error:
         raise SystemExit(f"model: {error}")
@@ -230,20 +230,46 @@ def main():
     print_grid("trim LSB at the gates", "mV", column["lsb_mv"])
     print_grid("preamplifier noise at the gates", "mV rms", column["noise_preamp_mv"])
     print_grid("latch noise at the gates, an estimate", "mV rms", column["noise_latch_mv"])
-    print(f"  ASSUMPTION sigma(dbeta/beta) = {100 * parameters.sigma_beta:.2f} % "
-          f"(A_beta {model.A_BETA_PCT_UM} %um, Pelgrom et al. 1989; the kit has none)")
-    print(f"  ASSUMPTION sigma(kappa) = {parameters.sigma_kappa_mv_per_k:.3f} mV/K (the kit has none)")
+    print(f"  ASSUMPTION sigma(dbeta/beta) = {100 * parameters.sigma_beta:.2f} % (A_beta {model.A_BETA_PCT_UM} %um, "
+          "Pelgrom et al. 1989, not checked against the paper; the kit has none)")
+    print(f"  ASSUMPTION sigma(kappa) = {parameters.sigma_kappa_mv_per_k:.4f} mV/K, which flips "
+          f"{100 * model.UNSCREENED_FLIP_SHARE:g} % of unscreened cells over {model.EXCURSION_K:g} K as measured on a "
+          "90 nm PUF (HINT D2.1, section 2.3.4; the kit has none)")
     print(f"  ASSUMPTION sigma(nu) = {1e6 * parameters.sigma_nu_per_k:.0f} ppm/K of dbeta/beta (the kit has none)")
     print(f"  agreement: search code {code}, residual r = {r:.3f} mV, seed {AGREEMENT_SEED}")
     for k in range(AGREEMENT_CELLS):
         print(f"  cell {k:2d}: X = {x[k]:8.3f} mV, flip = {flips[k]:8.3f} mV, "
               f"-X - r = {-x[k] - r:8.3f} mV, difference = {errors[k]:+.3f} mV")
 
-    with_assumptions = model.simulate(parameters)
-    kit_only = model.simulate(parameters.kit_only())
-    for (celsius, supply), rate in with_assumptions["rates"].items():
+    peak_kappa = model.drift_bound_mv_per_k(parameters.sigma_vth_mv, model.UNSCREENED_FLIP_SHARE_PEAK)
+    try:
+        gating = model.simulate(parameters)
+        kit_only = model.simulate(parameters.kit_only())
+        beta_doubled = model.simulate(dataclasses.replace(parameters, sigma_beta=2 * parameters.sigma_beta,
+                                                          sigma_nu_per_k=2 * parameters.sigma_nu_per_k))
+        peak = model.simulate(dataclasses.replace(parameters, sigma_kappa_mv_per_k=peak_kappa))
+        sweep = model.kappa_sweep(parameters)
+        break_even = model.break_even(parameters, sweep)
+    except model.ModelError as error:
+        raise SystemExit(f"model: {error}")
+    (directory / "kappa_sweep.json").write_text(json.dumps(
+        {**sweep, "gating_mv_per_k": parameters.sigma_kappa_mv_per_k, "break_even_mv_per_k": break_even}, indent=1))
+
+    for (celsius, supply), rate in gating["rates"].items():
         print(f"  flip rate at {celsius:g} C, {supply:g} V: {100 * rate:.4f} % with the assumptions, "
               f"{100 * kit_only['rates'][(celsius, supply)]:.4f} % kit only")
+    above = sum(rate > model.BER_LIMIT for rate in gating["ber_by_array"])
+    print(f"  worst point of each of {len(model.ARRAY_SEEDS)} arrays (%): "
+          + ", ".join(f"{100 * rate:.3f}" for rate in gating["ber_by_array"])
+          + f"; {above} above {100 * model.BER_LIMIT:g} %")
+    print(f"  bit error rate against sigma(kappa), {len(sweep['seeds'])} arrays each, pooled and worst array:")
+    for value, pooled, single in zip(sweep["sigma_kappa_mv_per_k"], sweep["ber"], sweep["ber_worst_array"]):
+        print(f"    {value:.3f} mV/K: {100 * pooled:.4f} %, {100 * single:.4f} %")
+    if break_even is None:
+        print(f"  the pooled bit error rate does not cross {100 * model.BER_LIMIT:g} % within the sweep")
+    print(f"  SENSITIVITY {100 * beta_doubled['ber']:.4f} % with sigma(dbeta/beta) and sigma(nu) doubled")
+    print(f"  SENSITIVITY {100 * peak['ber']:.4f} % with sigma(kappa) = {peak_kappa:.4f} mV/K from the largest "
+          f"error of the same section, {100 * model.UNSCREENED_FLIP_SHARE_PEAK:g} %")
 
     # FIGURES
     print(f"sigma_x_mv = {parameters.sigma_vth_mv:.6g}")
@@ -251,10 +277,17 @@ def main():
     print(f"noise_mv = {parameters.noise_mv.max():.6g}")
     print(f"lsb_mv = {parameters.lsb_mv[enrol]:.6g}")
     print(f"search_residual_mv = {r:.6g}")
-    print(f"keep_pct = {100 * with_assumptions['keep']:.6g}")
-    print(f"ber_pct = {100 * with_assumptions['ber']:.6g}")
+    print(f"sigma_kappa_mv_per_k = {parameters.sigma_kappa_mv_per_k:.6g}")
+    if break_even is not None:
+        print(f"sigma_kappa_break_even_mv_per_k = {break_even:.6g}")
+    print(f"keep_pct = {100 * gating['keep']:.6g}")
+    print(f"ber_pct = {100 * gating['ber']:.6g}")
+    print(f"ber_worst_array_pct = {100 * gating['ber_worst_array']:.6g}")
     print(f"ber_kit_only_pct = {100 * kit_only['ber']:.6g}")
-    print(f"corr_abs_mean = {with_assumptions['correlation']:.6g}")
+    print(f"ber_beta_doubled_pct = {100 * beta_doubled['ber']:.6g}")
+    print(f"corr_abs_mean = {abs(gating['icc']):.6g}")
+    print(f"corr_icc = {gating['icc']:.6g}")
+    print(f"corr_icc_se = {gating['icc_se']:.6g}")
     print(f"threshold_err_mv = {pm.worst_abs(errors):.6g}")
 
 

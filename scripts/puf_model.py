@@ -4,12 +4,16 @@ from pathlib import Path
 
 import numpy as np
 
+import puf_measure as pm
+
 TEMPERATURES_C = (-40.0, 25.0, 125.0)
 SUPPLIES_V = (1.62, 1.8, 1.98)
 ENROL_POINT = (1, 1)             # 25 C, 1.8 V
 CELLS = 4096
 COLUMN = 16                      # cells that share one sense amplifier
 ARRAY_SEEDS = tuple(range(1, 17))
+TRIM_BITS = 5
+EXCURSION_K = max(abs(celsius - TEMPERATURES_C[ENROL_POINT[0]]) for celsius in TEMPERATURES_C)
 
 # ASSUMPTIONS
 # The kit's mismatch is a threshold shift alone, so these three come from published data and are
@@ -17,25 +21,33 @@ ARRAY_SEEDS = tuple(range(1, 17))
 # - sigma(dbeta/beta) of the pair is the n-channel A_beta of 2.3 %um in M. J. M. Pelgrom et al.,
 #   "Matching properties of MOS transistors" (IEEE JSSC 24(5), 1989, section on the current factor
 #   and its table of process parameters), scaled by 1/sqrt(W L) to 0.42 um x 0.15 um. It is an old
-#   process's figure, so it is pessimistic here. The value is still to be checked against the table.
-# - sigma(kappa) is the pair's threshold mismatch (78 mV) times the relative temperature
-#   coefficient of the depletion charge term, d(phi_F)/dT / (2 phi_F), about -0.8e-3 /K for
-#   phi_F = 0.4 V (the threshold's temperature dependence in Y. Tsividis, "Operation and Modeling
-#   of the MOS Transistor"). That gives 0.065 mV/K, rounded up to 0.1 mV/K. It is drawn
-#   independent of the threshold mismatch, because the correlated part only scales X and never
-#   flips a bit.
+#   process's figure, so it is pessimistic here. The value has not been checked against the table.
+# - sigma(kappa) is bounded by silicon. Of the unscreened cells of a 90 nm two-stage PUF, 5.2 % on
+#   average read differently after a temperature shift ("Report on novel cell and architecture
+#   concepts based on technology dependent research", HINT deliverable D2.1, 2014, section 2.3.4).
+#   The report does not state that measurement's excursion, so we charge the whole of it to a
+#   drift of X over the largest excursion from enrolment here: sigma(kappa) = tan(0.052 pi)
+#   sigma_X / 100 K. It is drawn independent of the threshold mismatch, because the correlated
+#   part only scales X and never flips a bit.
 # - sigma(nu), the temperature coefficient of a pair's dbeta/beta, takes the mobility's
-#   temperature exponent of 1.5 (mu ~ T^-1.5, Tsividis, same book, section on the temperature
-#   dependence of the mobility) and lets it differ between the two devices by the same relative
-#   sigma as the current factor: sigma(nu) = 1.5 sigma(dbeta/beta) / T0. It is the least
-#   founded of the three and gives about 4 % more drift of dbeta/beta over 100 K.
+#   temperature exponent of 1.5 (mu ~ T^-1.5, Y. Tsividis, "Operation and Modeling of the MOS
+#   Transistor", section on the temperature dependence of the mobility) and lets it differ between
+#   the two devices by the same relative sigma as the current factor: sigma(nu) = 1.5
+#   sigma(dbeta/beta) / T0. The silicon figure above already holds every drift, so keeping this
+#   term counts the mobility's share twice and makes the bound conservative.
 A_BETA_PCT_UM = 2.3
 CELL_AREA_UM2 = 0.42 * 0.15
 SIGMA_BETA = A_BETA_PCT_UM / 100 / np.sqrt(CELL_AREA_UM2)
-SIGMA_KAPPA_MV_PER_K = 0.1
+UNSCREENED_FLIP_SHARE = 0.052    # mean over temperature shifts, section 2.3.4
+UNSCREENED_FLIP_SHARE_PEAK = 0.065    # largest error in the same section
 MOBILITY_EXPONENT = 1.5
 T0_K = 298.15
 SIGMA_NU_PER_K = MOBILITY_EXPONENT * SIGMA_BETA / T0_K
+
+BER_LIMIT = 0.01
+KAPPA_SWEEP_MV_PER_K = np.round(np.arange(0.05, 0.351, 0.025), 3)
+ICC_RESAMPLES = 200
+ICC_SEED = 1
 
 
 class ModelError(ValueError):
@@ -45,7 +57,7 @@ class ModelError(ValueError):
 @dataclasses.dataclass(frozen=True)
 class Parameters:
     sigma_vth_mv: float          # pair threshold mismatch at the gates
-    sigma_reference_mv: float    # reference pair's own offset, left to the cells by the search
+    sigma_reference_mv: float    # reference pair's own offset, taken with both signs by the searches
     skew_mv: float               # s = V_GA - V_GB in SKP at enrolment
     m_mv: np.ndarray             # m(T, V), indexed [temperature, supply]
     lsb_mv: np.ndarray           # trim step at the gates, [temperature, supply]
@@ -77,6 +89,15 @@ class Parameters:
         return dataclasses.replace(self, sigma_beta=0.0, sigma_kappa_mv_per_k=0.0, sigma_nu_per_k=0.0)
 
 
+def drift_bound_mv_per_k(sigma_x_mv, flip_share=UNSCREENED_FLIP_SHARE):
+    """sigma(kappa) at which flip_share of unscreened cells read differently at the largest
+    excursion from enrolment. With X ~ N(0, sigma_X) and a drift D ~ N(0, sigma_D), sign(X + D)
+    differs from sign(X) with probability arctan(sigma_D / sigma_X) / pi."""
+    if not 0 < flip_share < 0.5 or not np.isfinite(sigma_x_mv) or sigma_x_mv <= 0:
+        raise ModelError("the flip share must lie between 0 and 0.5 and sigma_X above zero")
+    return float(np.tan(np.pi * flip_share) * sigma_x_mv / EXCURSION_K)
+
+
 # ARRAY
 
 def draw_array(parameters, rng, cells=CELLS, column=COLUMN):
@@ -100,12 +121,49 @@ def mismatch(array, parameters, point):
     return array["dvth"] + array["kappa"] * rise + parameters.m_mv[t, v] * beta
 
 
+# CALIBRATION
+
+def search(seen, noise_mv, rng, columns, bits=TRIM_BITS):
+    """Codes that the controller's search ends on in every column at once. seen(codes) gives the
+    offset at the gates that each column's reference pair meets at its trial code, and each bit
+    takes the majority of READS_BY_BIT reads with normal noise, as replay_noisy_search does for
+    one column."""
+    codes = np.zeros(columns, dtype=int)
+    for bit in reversed(range(bits)):
+        trial = codes | (1 << bit)
+        reads = pm.READS_BY_BIT[bit]
+        ones = np.count_nonzero(seen(trial)[:, None] + rng.normal(0.0, noise_mv, (columns, reads)) > 0, axis=1)
+        codes = np.where(ones > reads // 2, codes, trial)
+    return codes
+
+
+def calibrate(pair_mv, zero_code, lsb_mv, noise_mv, rng, bits=TRIM_BITS):
+    """Offset r left at the gates of each column after the two searches, with an ideal DAC whose
+    offset crosses zero at zero_code and a CAL bit of half an LSB towards side B.
+
+    The reference pair's own offset enters the straight search as +p and the exchanged one as
+    -p. The mean of the two codes is applied, with CAL high when their sum is odd.
+    """
+    pair_mv, zero_code = np.asarray(pair_mv, dtype=float), np.asarray(zero_code, dtype=float)
+    cal = lsb_mv / 2
+
+    def offset(codes):
+        return lsb_mv * (codes - zero_code)
+
+    straight = search(lambda codes: offset(codes) + pair_mv - cal, noise_mv, rng, pair_mv.size, bits)
+    exchanged = search(lambda codes: offset(codes) - pair_mv - cal, noise_mv, rng, pair_mv.size, bits)
+    total = straight + exchanged
+    return offset((total + 1) // 2) - np.where(total % 2, cal, 0.0)
+
+
 def residual(array, parameters, point, rng, column=COLUMN):
-    """r_k(T, V) of each cell's amplifier after the search that runs at every power-up: the
-    reference pair's offset and a rounding residue anywhere within half an LSB."""
+    """r_k(T, V) of each cell's amplifier after the calibration that runs at every power-up. The
+    amplifier's offset is drawn anew each time, uniformly over the DAC's range."""
     t, v = point
-    rounding = parameters.lsb_mv[t, v] * (rng.random(array["reference"].size) - 0.5)
-    return np.repeat(array["reference"] + rounding, column)
+    top_code = (1 << TRIM_BITS) - 1
+    zero_code = top_code * rng.random(array["reference"].size)
+    r = calibrate(array["reference"], zero_code, parameters.lsb_mv[t, v], parameters.noise_mv[t, v], rng)
+    return np.repeat(r, column)
 
 
 def decide(x, skew, r, noise):
@@ -139,56 +197,123 @@ def worst(rates):
     return float(rates.max())
 
 
-def column_correlation(bits, column=COLUMN):
-    """Mean magnitude of the correlation between two cells of one column, taken over columns
-    for every pair of positions."""
-    bits = np.asarray(bits, dtype=float)
-    if bits.ndim != 1 or bits.size == 0 or bits.size % column or not np.all(np.isfinite(bits)):
-        raise ModelError("bits must be a finite vector of whole columns")
-    table = bits.reshape(-1, column)
-    if table.shape[0] < 3:
-        raise ModelError("too few columns for a correlation")
-    if np.any(table.std(axis=0) == 0):
-        raise ModelError("a cell position reads the same in every column")
-    correlation = np.corrcoef(table, rowvar=False)
-    pairs = np.triu_indices(column, 1)
-    return float(np.mean(np.abs(correlation[pairs])))
+def one_way_icc(sizes, sums, squares):
+    """ICC(1) of a one-way analysis of variance from each group's size, sum and sum of squares,
+    along the last axis."""
+    total = sizes.sum(axis=-1)
+    groups = sizes.shape[-1]
+    between = (sums ** 2 / sizes).sum(axis=-1) - sums.sum(axis=-1) ** 2 / total
+    within = squares.sum(axis=-1) - (sums ** 2 / sizes).sum(axis=-1)
+    mean_between = between / (groups - 1)
+    mean_within = within / (total - groups)
+    size = (total - (sizes ** 2).sum(axis=-1) / total) / (groups - 1)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return (mean_between - mean_within) / (mean_between + (size - 1) * mean_within)
+
+
+def intraclass_correlation(bits, groups, resamples=ICC_RESAMPLES, seed=ICC_SEED):
+    """Signed ICC(1) of bits grouped by column, for groups of any size, and its standard error
+    from a seeded bootstrap that resamples whole groups."""
+    bits, groups = np.asarray(bits, dtype=float), np.asarray(groups)
+    if bits.ndim != 1 or bits.shape != groups.shape or not np.all(np.isin(bits, (0.0, 1.0))):
+        raise ModelError("bits must be a vector of 0 and 1 with one group label each")
+    labels, index = np.unique(groups, return_inverse=True)
+    if labels.size < 3 or labels.size == bits.size:
+        raise ModelError("a correlation needs three groups or more and a group of two or more")
+    sizes = np.bincount(index).astype(float)
+    sums = np.bincount(index, weights=bits)
+    icc = float(one_way_icc(sizes, sums, sums))
+
+    if not np.isfinite(icc):
+        raise ModelError("the bits do not vary, so they have no correlation")
+
+    # A resample of a few small groups can hold bits that do not vary, and it is left out.
+    rng = np.random.default_rng(seed)
+    picks = rng.integers(0, labels.size, (resamples, labels.size))
+    spread = one_way_icc(sizes[picks], sums[picks], sums[picks])
+    spread = spread[np.isfinite(spread)]
+    if spread.size < 2:
+        raise ModelError("too few resamples of the bits vary")
+    return icc, float(np.std(spread, ddof=1))
 
 
 # ENROLMENT AND READS
 
 def simulate(parameters, seeds=ARRAY_SEEDS, cells=CELLS, column=COLUMN):
     """Every array is enrolled at 25 C, 1.8 V, and every kept cell is read once in NORM at each
-    combination of temperature and supply. Returns the kept share, the flip rate of each point,
-    the worst of them and the mean correlation within a column, pooled over the arrays."""
+    combination of temperature and supply.
+
+    Returns the kept share, the pooled flip rate of each point and the worst of them, each
+    array's worst point and the worst array, and the ICC of the kept cells' enrolled bits
+    within a column with its standard error.
+    """
     if len(seeds) == 0:
         raise ModelError("no array seeds")
     points = [(t, v) for t in range(len(TEMPERATURES_C)) for v in range(len(SUPPLIES_V))]
-    kept, flips, counted, raw = 0, np.zeros(len(points)), 0, []
-    for seed in seeds:
+    kept = np.zeros(len(seeds))
+    flips = np.zeros((len(seeds), len(points)))
+    bits, groups = [], []
+    for k, seed in enumerate(seeds):
         rng = np.random.default_rng(seed)
         array = draw_array(parameters, rng, cells, column)
 
         x = mismatch(array, parameters, ENROL_POINT)
         r = residual(array, parameters, ENROL_POINT, rng, column)
         keep, enrolled = enrol(x, r, parameters.skew_mv, parameters.noise_mv[ENROL_POINT], rng)
-        raw.append(decide(x, 0.0, r, rng.normal(0.0, parameters.noise_mv[ENROL_POINT], cells)))
-        kept += int(keep.sum())
-        counted += cells
+        kept[k] = keep.sum()
+        bits.append(enrolled[keep])
+        groups.append(k * (cells // column) + np.flatnonzero(keep) // column)
 
         for index, point in enumerate(points):
             x = mismatch(array, parameters, point)
             r = residual(array, parameters, point, rng, column)
-            bits = decide(x, 0.0, r, rng.normal(0.0, parameters.noise_mv[point], cells))
-            flips[index] += flip_rate(bits, enrolled, keep) * keep.sum()
+            read = decide(x, 0.0, r, rng.normal(0.0, parameters.noise_mv[point], cells))
+            flips[k, index] = flip_rate(read, enrolled, keep) * kept[k]
 
-    rates = flips / kept
+    rates = flips.sum(axis=0) / kept.sum()
+    by_array = [worst(row) for row in flips / kept[:, None]]
+    icc, icc_se = intraclass_correlation(np.concatenate(bits), np.concatenate(groups))
     return {
-        "keep": kept / counted,
+        "keep": kept.sum() / (len(seeds) * cells),
         "rates": {(TEMPERATURES_C[t], SUPPLIES_V[v]): rates[k] for k, (t, v) in enumerate(points)},
         "ber": worst(rates),
-        "correlation": column_correlation(np.concatenate(raw), column),
+        "ber_by_array": by_array,
+        "ber_worst_array": worst(by_array),
+        "icc": icc,
+        "icc_se": icc_se,
     }
+
+
+# SENSITIVITY TO SIGMA(KAPPA)
+
+def kappa_sweep(parameters, values=KAPPA_SWEEP_MV_PER_K, seeds=ARRAY_SEEDS):
+    """Pooled and worst-array bit error rates with sigma(kappa) set to each value."""
+    pooled, worst_array = [], []
+    for value in values:
+        result = simulate(dataclasses.replace(parameters, sigma_kappa_mv_per_k=float(value)), seeds)
+        pooled.append(result["ber"])
+        worst_array.append(result["ber_worst_array"])
+    return {"sigma_kappa_mv_per_k": [float(value) for value in values], "ber": pooled,
+            "ber_worst_array": worst_array, "seeds": list(seeds)}
+
+
+def break_even(parameters, sweep, limit=BER_LIMIT, resolution=1e-3):
+    """sigma(kappa) in mV/K at which the pooled bit error rate reaches limit, by bisection
+    between the two sweep values around it, or None when the sweep never crosses it. Every trial
+    draws the same arrays as the sweep, so the rate grows smoothly with sigma(kappa)."""
+    values, rates = sweep["sigma_kappa_mv_per_k"], sweep["ber"]
+    seeds = tuple(sweep["seeds"])
+    above = [k for k, rate in enumerate(rates) if rate >= limit]
+    if not above or above[0] == 0:
+        return None
+    low, high = values[above[0] - 1], values[above[0]]
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if simulate(dataclasses.replace(parameters, sigma_kappa_mv_per_k=middle), seeds)["ber"] < limit:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 def load_parameters(path):
