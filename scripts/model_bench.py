@@ -18,11 +18,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CELLS = trim_bench.CELLS + ("puf_cell",)
 
 MISMATCH_SEED = 1
-AGREEMENT_SEED = 11
+MISMATCH_DECK = ROOT / "benches" / "model_mismatch.sp"
 CELL_PAIRS = 256
 REFERENCE_PAIRS = 32
-REFERENCE_SHARE = 40             # the reference pairs see a fortieth of the cells' sweep
-AGREEMENT_CELLS = 16
+GATE_SOURCES = ("ega", "egb", "egra", "egrb")   # cells A and B, reference pairs A and B
 
 
 # DECKS
@@ -69,14 +68,44 @@ def read_blocks(path, count):
     return blocks[0, :, 0], blocks[:, :, 1].T
 
 
-def pair_mismatch(directory):
-    """Gate-referred mismatch X of each cell pair and of each reference pair, in mV."""
+def reference_share(deck):
+    """How many times the reference pairs' gate difference goes into the cells', from the gains
+    of the deck's four controlled sources on the one sweep."""
+    try:
+        text = Path(deck).read_text()
+    except OSError as error:
+        raise pm.MeasureError(f"{deck}: {error}") from error
+    gains = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].lower() not in GATE_SOURCES:
+            continue
+        name = words[0].lower()
+        try:
+            if len(words) != 6 or [word.lower() for word in words[3:5]] != ["delta", "0"] or name in gains:
+                raise ValueError
+            gains[name] = float(words[5])
+        except ValueError as error:
+            raise pm.MeasureError(f"{deck}: unreadable gate source {line!r}") from error
+    missing = [name for name in GATE_SOURCES if name not in gains]
+    if missing:
+        raise pm.MeasureError(f"{deck}: no gate source {', '.join(missing)}")
+    cells = gains["ega"] - gains["egb"]
+    references = gains["egra"] - gains["egrb"]
+    if not (np.isfinite(cells) and np.isfinite(references) and cells > 0 and references > 0):
+        raise pm.MeasureError(f"{deck}: the gate sources do not split the sweep with one sign")
+    return cells / references
+
+
+def pair_mismatch(directory, share):
+    """Gate-referred mismatch X of each cell pair and of each reference pair, in mV. The
+    reference pairs saw the sweep divided by share."""
     try:
         cells = -cell_sigma.balance_points(*read_blocks(directory / "cells.txt", CELL_PAIRS))
         references = -cell_sigma.balance_points(*read_blocks(directory / "references.txt", REFERENCE_PAIRS))
     except ValueError as error:
         raise pm.MeasureError(str(error)) from error
-    return cells, references / REFERENCE_SHARE
+    return cells, references / share
 
 
 # COLUMN OVER TEMPERATURE AND SUPPLY
@@ -134,43 +163,57 @@ def column_parameters(directory, text):
 # AGREEMENT
 
 def agreement(text):
-    """Flip points of the reference pair and of each cell, and each cell's DC balance, in mV."""
-    flips, balances, code, undecided = {}, {}, None, None
+    """Flip points of the matched cell in mV as {(T, V): {step: flip}}, a step being the pair's
+    dbeta/beta."""
+    flips, undecided = {}, None
     for line in text.splitlines():
         words = line.split()
         if not words or words[0] != "agreement":
             continue
         try:
             if words[1] == "edge":
-                raise pm.MeasureError(f"flip point {words[2]} lies at the edge of its bracket")
-            if words[1] == "search_code" and len(words) == 3:
-                code = int(float(words[2]))
-            elif words[1] == "undecided" and len(words) == 3:
-                undecided = int(float(words[2]))
-            elif words[1] in ("flip", "balance") and len(words) == 4:
-                target = {"flip": flips, "balance": balances}[words[1]]
-                target[int(float(words[2]))] = float(words[3]) * 1e3
+                raise pm.MeasureError(f"flip point at {' '.join(words[2:])} lies at the edge of its bracket")
+            if words[1] == "undecided" and len(words) == 3:
+                undecided = int(words[2])
+            elif words[1] == "flip" and len(words) == 6:
+                key = (float(words[2]), float(words[3]))
+                step, flip = float(words[4]), float(words[5]) * 1e3
+                if not (np.isfinite(step) and np.isfinite(flip)) or step in flips.get(key, {}):
+                    raise ValueError
+                flips.setdefault(key, {})[step] = flip
             else:
                 raise ValueError
         except (ValueError, IndexError) as error:
             raise pm.MeasureError(f"garbled line: {line!r}") from error
-    if code is None or undecided is None:
-        raise pm.MeasureError("the search code or the count of undecided reads is missing")
+    if undecided is None:
+        raise pm.MeasureError("the count of undecided reads is missing")
     if undecided:
         raise pm.MeasureError(f"{undecided} reads left DOUT between logic levels")
-    if sorted(flips) != list(range(AGREEMENT_CELLS + 2)) or sorted(balances) != list(range(AGREEMENT_CELLS)):
-        raise pm.MeasureError("flip points or balances are missing")
-    straight, exchanged = flips[0], flips[1]
-    cells = np.array([flips[k + 2] for k in range(AGREEMENT_CELLS)])
-    x = -np.array([balances[k] for k in range(AGREEMENT_CELLS)])
-    return code, straight, exchanged, cells, x
+    supplies = {supply for _, supply in flips}
+    if len(supplies) != 1 or not supplies <= set(model.SUPPLIES_V):
+        raise pm.MeasureError(f"flip points at supplies {sorted(supplies)}, expected one of {model.SUPPLIES_V}")
+    if sorted(celsius for celsius, _ in flips) != sorted(model.TEMPERATURES_C):
+        raise pm.MeasureError(f"flip points at {sorted(celsius for celsius, _ in flips)} C, "
+                              f"expected {model.TEMPERATURES_C}")
+    steps = [sorted(points) for points in flips.values()]
+    if any(step != steps[0] for step in steps) or 0.0 not in steps[0] or len(steps[0]) < 2:
+        raise pm.MeasureError("every temperature needs the zero step and the same other steps")
+    return flips
 
 
-def threshold_errors(straight, exchanged, flips, x):
-    """Transistor flip points against the model's -X_i - r. The search leaves the cells
-    r = (exchanged - straight) / 2, as in the trim bench."""
-    r = (exchanged - straight) / 2
-    return r, np.asarray(flips) - (-np.asarray(x) - r)
+def threshold_errors(flips, parameters):
+    """Shift of the flip point by each step against the model's, which is -X for a cell with
+    (dbeta/beta) = step and nothing else. Rows of T, V, step and the two shifts, in mV."""
+    rows = []
+    for (celsius, supply), points in sorted(flips.items()):
+        point = (model.TEMPERATURES_C.index(celsius), model.SUPPLIES_V.index(supply))
+        for step, flip in sorted(points.items()):
+            if step == 0:
+                continue
+            cell = {"dvth": np.zeros(1), "kappa": np.zeros(1), "beta": np.full(1, step), "nu": np.zeros(1)}
+            predicted = -float(model.mismatch(cell, parameters, point)[0])
+            rows.append((celsius, supply, step, flip - points[0.0], predicted))
+    return rows
 
 
 # REPORT
@@ -191,13 +234,13 @@ def main():
 
         text = run(directory, "model_mismatch", glue("pair mismatch", "model_mismatch.sp", header, netlist,
                                                      MISMATCH_SEED))
-        cells, references = pair_mismatch(directory)
+        cells, references = pair_mismatch(directory, reference_share(MISMATCH_DECK))
         text = run(directory, "model_column", glue("column over temperature and supply", "model_column.sp",
                                                    header, netlist))
         column = column_parameters(directory, text)
-        text = run(directory, "model_agreement", glue("thresholds after trim", "model_agreement.sp", header,
-                                                      netlist, AGREEMENT_SEED))
-        code, straight, exchanged, flips, x = agreement(text)
+        text = run(directory, "model_agreement", glue("current-factor step on a matched cell", "model_agreement.sp",
+                                                      header, netlist))
+        flips = agreement(text)
     except pm.MeasureError as error:
         raise SystemExit(f"model: {error}")
 
@@ -212,14 +255,15 @@ def main():
             sigma_nu_per_k=model.SIGMA_NU_PER_K)
     except model.ModelError as error:
         raise SystemExit(f"model: {error}")
-    r, errors = threshold_errors(straight, exchanged, flips, x)
+    comparison = threshold_errors(flips, parameters)
+    errors = [transistors - predicted for *_, transistors, predicted in comparison]
     (directory / "parameters.json").write_text(json.dumps(
         {field.name: np.asarray(getattr(parameters, field.name)).tolist()
          for field in dataclasses.fields(parameters)}, indent=1))
 
     # PARAMETERS
-    print("model: every block simulated from its schematic at this corner, mismatch on for the pair and")
-    print("       agreement runs only; 1/f noise counted from "
+    print("model: every block simulated from its schematic at this corner, mismatch on for the pair run")
+    print("       only; 1/f noise counted from "
           f"{pm.NOISE_LOW_HZ:g} Hz, latch noise up to 1/(2 x {pm.DECISION_NS:g} ns)")
     print(f"  sigma dVth of the cell pair: {parameters.sigma_vth_mv:.2f} mV ({CELL_PAIRS} pairs, seed {MISMATCH_SEED})")
     print(f"  sigma of the reference pair: {parameters.sigma_reference_mv:.3f} mV ({REFERENCE_PAIRS} pairs)")
@@ -234,10 +278,10 @@ def main():
           f"(A_beta {model.A_BETA_PCT_UM} %um, Pelgrom et al. 1989; the kit has none)")
     print(f"  ASSUMPTION sigma(kappa) = {parameters.sigma_kappa_mv_per_k:.3f} mV/K (the kit has none)")
     print(f"  ASSUMPTION sigma(nu) = {1e6 * parameters.sigma_nu_per_k:.0f} ppm/K of dbeta/beta (the kit has none)")
-    print(f"  agreement: search code {code}, residual r = {r:.3f} mV, seed {AGREEMENT_SEED}")
-    for k in range(AGREEMENT_CELLS):
-        print(f"  cell {k:2d}: X = {x[k]:8.3f} mV, flip = {flips[k]:8.3f} mV, "
-              f"-X - r = {-x[k] - r:8.3f} mV, difference = {errors[k]:+.3f} mV")
+    print("  agreement: flip point's shift on a matched cell for a step of dbeta/beta, DAC at code 16")
+    for celsius, supply, step, transistors, predicted in comparison:
+        print(f"  agreement at {celsius:g} C, {supply:g} V, step {100 * step:+g} %: transistors {transistors:+.3f} mV, "
+              f"model {predicted:+.3f} mV, difference {transistors - predicted:+.3f} mV")
 
     with_assumptions = model.simulate(parameters)
     kit_only = model.simulate(parameters.kit_only())
@@ -250,7 +294,6 @@ def main():
     print(f"skew_mv = {parameters.skew_mv:.6g}")
     print(f"noise_mv = {parameters.noise_mv.max():.6g}")
     print(f"lsb_mv = {parameters.lsb_mv[enrol]:.6g}")
-    print(f"search_residual_mv = {r:.6g}")
     print(f"keep_pct = {100 * with_assumptions['keep']:.6g}")
     print(f"ber_pct = {100 * with_assumptions['ber']:.6g}")
     print(f"ber_kit_only_pct = {100 * kit_only['ber']:.6g}")

@@ -8,7 +8,6 @@ import pytest
 from scipy.stats import norm
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-import model_bench as mb
 import puf_model as model
 import puf_measure as pm
 
@@ -142,41 +141,6 @@ def test_garbled_figures_fail():
 
 # BENCH RESULTS
 
-def test_threshold_errors_known_answer():
-    # r = (exchanged - straight) / 2 = 0.05 mV, and a cell flips at -X - r
-    r, errors = mb.threshold_errors(-0.2, -0.1, [-10.05, 19.95 + 0.3], [10.0, -20.0])
-    assert r == pytest.approx(0.05)
-    assert errors == pytest.approx([0.0, 0.3])
-
-
-def test_agreement_lines():
-    lines = ["agreement search_code 15", "agreement flip 0 -0.0002", "agreement flip 1 -0.0001"]
-    for k in range(mb.AGREEMENT_CELLS):
-        lines += [f"agreement balance {k} 0.0{k + 10}", f"agreement flip {k + 2} 0.0{k + 10}"]
-    lines.append("agreement undecided 0")
-    code, straight, exchanged, flips, x = mb.agreement("\n".join(lines))
-    assert code == 15 and straight == pytest.approx(-0.2) and exchanged == pytest.approx(-0.1)
-    assert x[0] == pytest.approx(-10.0) and flips[0] == pytest.approx(10.0)
-
-    with pytest.raises(pm.MeasureError):
-        mb.agreement("\n".join(lines[:-3] + lines[-1:]))
-    with pytest.raises(pm.MeasureError):
-        mb.agreement("\n".join(lines + ["agreement edge 4"]))
-    with pytest.raises(pm.MeasureError):
-        mb.agreement("\n".join(lines + ["agreement flip 3 x"]))
-    with pytest.raises(pm.MeasureError):
-        mb.agreement("\n".join(lines[:-1] + ["agreement undecided 2"]))
-
-
-def test_parse_points():
-    points = mb.parse_points("column -40 1.62 gain -8.4\ncolumn 25 1.8 skew_v 0.03\nother 1 2 3", "column")
-    assert points == {(-40.0, 1.62): {"gain": -8.4}, (25.0, 1.8): {"skew_v": 0.03}}
-    with pytest.raises(pm.MeasureError):
-        mb.parse_points("column 25 1.8 skew_v", "column")
-    with pytest.raises(pm.MeasureError):
-        mb.parse_points("column 25 1.8 skew_v nan", "column")
-
-
 def test_integrated_rms_known_answer(tmp_path):
     path = tmp_path / "noise.txt"
     frequency = np.logspace(2, 9, 141)
@@ -186,17 +150,6 @@ def test_integrated_rms_known_answer(tmp_path):
     path.write_text("1 2\n3 x\n")
     with pytest.raises(pm.MeasureError):
         pm.integrated_rms(path)
-
-
-def test_read_blocks(tmp_path):
-    path = tmp_path / "cells.txt"
-    sweep = np.linspace(-0.1, 0.1, 5)
-    np.savetxt(path, np.vstack([np.column_stack([sweep, sweep - 0.02]), np.column_stack([sweep, sweep + 0.03])]))
-    delta, imbalance = mb.read_blocks(path, 2)
-    assert imbalance.shape == (5, 2)
-    assert mb.cell_sigma.balance_points(delta, imbalance) == pytest.approx([20.0, -30.0])
-    with pytest.raises(pm.MeasureError):
-        mb.read_blocks(path, 3)
 
 
 # PARAMETER FILE

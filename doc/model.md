@@ -21,12 +21,15 @@ in NORM at each combination of -40, 25 and 125 C with 1.62, 1.8 and 1.98 V.
 | parameter | source | deck |
 |---|---|---|
 | sigma(dVth) of the cell pair | DC balance of 256 cells with mismatch on, seed 1 | `benches/model_mismatch.sp` |
-| sigma of the reference pair's offset | DC balance of 32 reference pairs in the same run | `benches/model_mismatch.sp` |
+| sigma of the reference pair's offset | DC balance of 32 reference pairs in the same run, over the share of the sweep that their gates see | `benches/model_mismatch.sp` |
 | s and its spread over T and V | the ladder's T+ minus T- at the operating point | `benches/model_column.sp` |
 | m(T, V) | I_D / gm of a matched cell on the amplifier, from differences of 1 mV | `benches/model_column.sp` |
 | trim LSB | bit-line crossings at codes 0 and 31, found by bisection | `benches/model_column.sp` |
 | noise per read | `.noise` of the preamplifier from 1 kHz, over the DC gain, and an estimate of the latch's share | `benches/model_column.sp` |
-| r of one amplifier | the controller's 5-bit search, then the reference pair's flip points straight and exchanged | `benches/model_agreement.sp` |
+
+The reference pairs' gate sources carry 0.0125 of the sweep either side against the cells' 0.5,
+so a reference pair balances at 40 times its offset. The bench reads this share from the four
+gate sources of `benches/model_mismatch.sp` and stops if it cannot.
 
 The residual r_k of a column is the reference pair's offset plus a rounding residue spread
 evenly over one LSB. The latch's noise is the input-referred density of a second latch held
@@ -64,11 +67,63 @@ With these the cell's mismatch at the gates is
 
 ## Agreement
 
-The agreement run places 16 cells with mismatch on the amplifier (seed 11). For each cell the
-DC balance of its own two drain currents gives X_i, and the flip point of V_GA - V_GB through
-the preamplifier and latch after the search is found by bisection, within 4 mV of the balance
-at a resolution of 0.0625 mV. The figure `threshold_err_mv` is the largest difference between
-the flip point and -X_i - r.
+The agreement run holds the model's m(T, V) against transistors. One matched cell, with mismatch
+off, is read through the preamplifier, the DAC at its mid code 16 and the latch, with 15
+deselected cells and the deselected reference pair on the bit lines. A step of dbeta/beta is
+placed on its pair through the instance multipliers of the two devices, MA at 1 + step/2 and MB
+at 1 - step/2.
+
+A multiplier scales a device's current and charge at every bias and leaves its threshold alone,
+as parallel devices would, so the step is a pure current-factor step. On a bare device with
+0.4 V on its drain, a multiplier of 1.04 gave a current ratio of 1.0400 at every gate voltage
+from 0.45 to 1.2 V and at -40, 25 and 125 C. The BSIM4 mobility multiplier was not used,
+because velocity saturation lets the current follow a 4 % step by 3.9 % at low gate drive and by
+only 2.4 % at high drive.
+
+At -40, 25 and 125 C and 1.8 V the flip point of V_GA - V_GB is found by bisection, with 12
+reads over 8 mV either side (0.004 mV resolution), at steps of 0 and +-5 %. The shift from the
+zero step is compared with the model's -X, where X comes from `puf_model.mismatch` for a cell
+with dbeta/beta equal to the step and nothing else, that is m(T, 1.8 V) times the step, with m
+from the column run of the same bench. `threshold_err_mv` is the largest of the six
+differences. A flip point at a bracket's edge, an undecided read or a missing point stops the
+bench.
+
+These results come from `signoff sim signoff/bakpuf.toml model --corner tt`, with every block
+from its schematic.
+
+| T | m(T, 1.8 V) | shift, +5 % | model, +5 % | shift, -5 % | model, -5 % |
+|---|---|---|---|---|---|
+| -40 C | 78.3 mV | -3.564 mV | -3.914 mV | +3.564 mV | +3.914 mV |
+| 25 C | 91.0 mV | -4.127 mV | -4.552 mV | +4.127 mV | +4.552 mV |
+| 125 C | 104.6 mV | -4.729 mV | -5.232 mV | +4.732 mV | +5.232 mV |
+
+This gives `threshold_err_mv` = 0.504 mV (125 C, +5 %). A doubled m would miss by 5.7 mV.
+
+The transistors shift 9 % to 10 % less than the model at every temperature. The bench's m is
+I_D over the cell's transconductance into the bit lines, which the cascode and the bit lines'
+swing lower by about 11 % from the device's own gm. A current-factor step reaches the bit lines
+through the same loss, so the shift per unit step lies within 3 % of I_D / gm of the device
+alone. A scratch run, not part of the bench, balanced the two drain currents in DC with the same
+steps and gave the same shifts within 0.03 mV, so the difference lies in m and not in the
+amplifier. The model therefore overstates the dbeta/beta and nu terms by about a tenth, which is
+pessimistic for the bit error rate.
+
+## Extraction checks
+
+`tests/test_model_bench.py` runs the extraction on synthetic logs, sweeps and noise files with
+known answers:
+
+- m = I_D / gm, the LSB as the crossings at codes 0 and 31 apart over 31, the gain's magnitude,
+  and both noises divided by it, at each of the nine points
+- a negative gain, as the deck gives it, and a positive one give the same table
+- the reference share of the deck (40), of two other decks, and the reference offsets divided
+  by it
+- the agreement lines, and the model's shift as -m(T, V) times the step at the points' supply
+
+Doubling m or the LSB, leaving either noise unreferred, keeping the gain's sign, multiplying by
+the reference share, inverting it, or reading it from one source alone each fail one of them.
+So do a missing point, file or gate source, a garbled line, an edge or undecided read in the
+agreement, and a zero or one-signed split of the sweep.
 
 ## Results
 
@@ -81,7 +136,7 @@ schematic, 2.5 minutes on one thread.
 | ber_pct, with the assumptions | 0.015 % (125 C, 1.98 V) | at most 1 % |
 | ber_kit_only_pct | 0 % | |
 | corr_abs_mean | 0.013 | at most 0.05 (stretch) |
-| threshold_err_mv | 0.23 mV | at most 1 mV |
+| threshold_err_mv | 0.50 mV (from the agreement run above) | at most 1 mV |
 
 The run gave sigma(dVth) = 78.9 mV, s = 30.4 mV (29.1 to 32.1 mV over temperature and
 supply), m from 78 mV at -40 C to 105 mV at 125 C, an LSB of 1.10 to 1.55 mV and noise of
