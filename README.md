@@ -148,7 +148,7 @@ limit in the specification's terms.
 | drawn core: DRC errors (KLayout and Magic), LVS | 0, match | 0, match | none | bakpuf_core | layout |
 | drawn core: sign errors of +/-3 mV reads, bench-side trim | 0 | 0 | slow_cold | core_read | extracted core |
 | drawn core: coupling of the latch clock CLKB into BLA less BLB | at most 0.02 fF (project) | -0.003 fF (0.142 and 0.146 fF) | none | core_read | extracted core |
-| controller calibration at reltol 1e-4 | CAL_DONE by cycle 64 | 55 (calibration current 22.8 uA, 23.1 uA at reltol 5e-4), run at 28df7ef | tt | `make ctrl-margin` | standard cells |
+| controller calibration at reltol 1e-4 | CAL_DONE by cycle 64 | 55 (calibration current 17.2 uA, 17.7 uA at reltol 5e-4), run at 11a2f57 | tt | `make ctrl-margin` | standard cells |
 | sigma X of the cell pair, 256 cells | (sets the skew) | 78.9 mV (model bench), 87.8 mV (`make sigma` at 32c7acc) | tt | model, `make sigma` | schematic |
 
 Four faults are planted and each was caught in that run: two DAC bits exchanged (fails the

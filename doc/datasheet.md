@@ -204,7 +204,7 @@ Magic extraction (capacitance only) and every other block from its schematic. Ro
 | ladder_current (project): ladder feed current | 9.5 to 10.5 uA | 9.62 to 10.21 uA | slow_cold to fast_hot | schematic | ota |
 | clock_coupling_balance (project): CLKB coupling into BLA less BLB | at most 0.02 fF | -0.003 fF | none | extracted core | core_read |
 | drawn core: DRC errors (KLayout and Magic), LVS | 0, match | 0, match | none | layout | bakpuf_core |
-| controller calibration at reltol 1e-4 | CAL_DONE by cycle 64 | 55 (calibration current 22.8 uA, 23.1 uA at reltol 5e-4), run at 28df7ef | tt | controller as standard cells | `make ctrl-margin` |
+| controller calibration at reltol 1e-4 | CAL_DONE by cycle 64 | 55 (calibration current 17.2 uA, 17.7 uA at reltol 5e-4), run at 11a2f57 | tt | controller as standard cells | `make ctrl-margin` |
 
 Every row is met, and `signoff/pending` is empty.
 
@@ -223,8 +223,8 @@ set and both raw reads refused.
 
 The controller's share of supply_read comes from its stand-alone run at reltol 5e-4, because
 at the sign-off tolerance of 1e-4 its 82 cycles outlast signoff's time-out for a bench, and at
-1e-3 the two-search controller loses its sequence. At 1e-4 (`make ctrl-margin` at 28df7ef)
-its calibration takes 55 cycles and draws 22.8 uA. The margin run's figures are taken from
+1e-3 the two-search controller loses its sequence. At 1e-4 (`make ctrl-margin` at 11a2f57)
+its calibration takes 55 cycles and draws 17.2 uA. The margin run's figures are taken from
 its own output, because signoff sim refuses the figures of a bench that does not read the
 netlist it supplies, and the controller's netlist comes from `make ctrl-spice`.
 
