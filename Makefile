@@ -92,7 +92,7 @@ plots: build
 
 # CONTROLLER MARGIN
 # Calibration of the synthesised controller at the sign-off reltol of 1e-4, about 25 minutes, by
-# hand. The supply bench in CI runs it at 1e-3 through calibration, idle and reads. signoff sim
+# hand. The supply bench in CI runs it at 5e-4 through calibration, idle and reads. signoff sim
 # prints the bench's figures in its command.log and then fails the run, because the controller's
 # netlist comes from make ctrl-spice and not from the netlist that signoff hands the bench.
 ctrl-margin: build

@@ -65,25 +65,27 @@ foreach celsius -40 25 125
     alter vlatch_cm dc = $&common
 
     * MOBILITY SENSITIVITY AND GAIN
-    * Central differences of 1 mV about the matched cell's balance at zero input.
+    * The gain is a central difference of 1 mV about the matched cell's balance at zero input.
+    * m takes the pair devices' own gm at balance. The imbalance of the drain currents over the
+    * same 2 mV gave an m 10 % high, because the bit lines swing with it and the cascodes pass
+    * less of the change, while a decision is taken with the bit lines balanced.
     alter vdelta dc = -1m
     op
     set run = $curplot
     setplot const
-    let imbalance_low = {$run}.i(vca) - {$run}.i(vcb)
     let output_low = {$run}.v(bla) - {$run}.v(blb)
     alter vdelta dc = 1m
     op
     set run = $curplot
     setplot const
-    let imbalance_high = {$run}.i(vca) - {$run}.i(vcb)
     let output_high = {$run}.v(bla) - {$run}.v(blb)
     alter vdelta dc = 0
     op
+    let device_gm = (@m.xcell.xma.msky130_fd_pr__nfet_01v8[gm] + @m.xcell.xmb.msky130_fd_pr__nfet_01v8[gm]) / 2
     set run = $curplot
     setplot const
     let cell_current = ({$run}.i(vca) + {$run}.i(vcb)) / 2
-    let cell_conductance = (imbalance_high - imbalance_low) / 2m
+    let cell_conductance = {$run}.device_gm
     let gain = (output_high - output_low) / 2m
     destroy all
     echo "column $celsius $supply cell_current_a $&cell_current"

@@ -285,6 +285,59 @@ and the front end's operating points taken at every corner.
      - Feed and reference units of 20/2 (Vdsat 0.078 V against Vsd 0.125 V at slow_cold),
        9.62 uA at slow_cold and 10.21 uA at fast_hot.
      - ladder_current (ota bench at every corner)
+   * - M1
+     - The gating bit error rate rests on one typed-in constant, sigma(kappa) = 0.1 mV/K for
+       the temperature coefficient of a pair's threshold mismatch. Twice that value puts 7 of
+       16 arrays above 1 %.
+     - model_ber rests on an unsourced number
+     - sigma(kappa) is bounded by the only silicon figure in the references, the 5.2 % mean
+       temperature error of unscreened cells in "Report on novel cell and architecture
+       concepts based on technology dependent research" (HINT deliverable D2.1, section
+       2.3.4). Charged whole to a drift of X over the largest excursion from enrolment
+       (100 K), it gives tan(0.052 pi) sigma_X / 100 K, computed from the bench's own
+       sigma_X (0.130 mV/K for 78.9 mV). The bench prints the bit error rate against
+       sigma(kappa) with its break-even, the worst single array beside the pooled figure, and
+       the rate with sigma(dbeta/beta), which is labelled as not checked against its source,
+       doubled.
+     - model bench (model_ber, ber_worst_array_pct, sigma_kappa_break_even_mv_per_k);
+       tests of the drift bound and the sweep
+   * - M2
+     - The agreement figure compares each transistor flip point with -X - r taken from the same
+       run, so no model function enters, and it runs only at 25 C and 1.8 V.
+     - model_agreement cannot fail
+     - A matched cell's decision threshold is found through the preamplifier, the DAC at code
+       16 and the latch at -40, 25 and 125 C with a current-factor step of +5 % and -5 % on its
+       pair (instance multipliers of 1 + step/2 and 1 - step/2), and its shift is held against
+       the model's m(T, V) times the step. The first run showed m 10 % high, because the column
+       deck took gm from the drain currents with the bit lines swinging. The deck now takes the
+       pair devices' own gm at balance, and the largest difference is 0.075 mV.
+     - model bench (model_agreement); tests/test_model_bench.py (threshold_errors known answers)
+   * - M3
+     - The model's tests pass with the bit error rate halved, divided by all cells, the worst
+       taken over part of the points, a sigma doubled or a square root of two dropped, and the
+       "both orders" test reverses a list into the same list.
+     - tests that catch no factor of two
+     - Known answers that hold within 20 %: sigma_X 60 mV, s 30 mV and sigma(kappa) 0.2 mV/K
+       give 1.03 % at 125 C. The worst is tested with the peak first, in the middle and last.
+       Each listed slip was applied to a copy of the model and fails at least one test.
+     - tests/test_puf_model.py
+   * - M4
+     - The extraction of m = I/gm, the LSB, the noise referral and the reference pairs' share
+       of the sweep has no test, so a doubled m or an unreferred noise leaves every row met.
+     - model figures from unchecked code
+     - Known-answer and garbled-input tests on small column logs, sweeps and noise files. The
+       share is read from the four gate sources of the mismatch deck, and the bench stops if
+       it cannot be read. A doubled m or LSB, an unreferred noise, a kept sign of the gain and
+       an inverted share each fail a test.
+     - tests/test_model_bench.py
+   * - M5
+     - The correlation figure is the mean of \|rho\| over pairs of positions, whose floor for
+       independent bits is sqrt(2/pi)/sqrt(N), so it measures the sample size.
+     - the stretch row measures sample size
+     - A signed intraclass correlation, ICC(1) of a one-way analysis of variance with the
+       columns as groups, on the kept cells' enrolled bits, with its standard error from a
+       seeded bootstrap over columns. corr_abs_mean is its magnitude.
+     - model bench (model_correlation, corr_icc, corr_icc_se); known-answer tests of the ICC
 
 Review of the plan for the column's release
 -------------------------------------------

@@ -139,9 +139,9 @@ limit in the specification's terms.
 | supply current in power-down, clock running | at most 200 nA (stretch) | 30.1 nA, of which bench-side output buffers 23.2 nA | tt | supply | extracted core |
 | enrolment mask and key errors, offsets of 10 mV and 60 mV | 0 | 0 and 0 (8 of 16 kept) | tt | enrol | extracted core, sequencer in d_cosim |
 | cells kept at s = 30 mV, arrays of 4096 | at least 65 % | 70.3 % | tt | model | model |
-| worst bit error rate of kept cells over temperature and supply | at most 1 % | 0.015 % with the assumptions, 0 % on kit data alone | tt | model | model |
-| decision threshold, transistors against the model, 16 cells | at most 1 mV | 0.078 mV | tt | model | model and schematic |
-| correlation of cells sharing one amplifier | at most 0.05 (stretch) | 0.013 | tt | model | model |
+| worst bit error rate of kept cells over temperature and supply | at most 1 % | 0.091 % pooled, 0.236 % in the worst of 16 arrays, at sigma(kappa) = 0.130 mV/K from a silicon bound (break-even 0.207 mV/K); 0 % on kit data alone | tt | model | model |
+| shift of a matched cell's decision threshold for a +-5 % current-factor step, transistors against the model, -40, 25 and 125 C | at most 1 mV | 0.075 mV | tt | model | model and schematic |
+| correlation of kept cells sharing one amplifier, magnitude of the intraclass correlation | at most 0.05 (stretch) | 0.0013 (signed +0.0013, standard error 0.0021) | tt | model | model |
 | controller testbench failures and unknowns after reset | 0 and 0 | 0 and 0 | none | logic | RTL in Icarus |
 | controller setup and hold slack, slow and fast Liberty corners | at least 0 ns | 5.07 and 0.230 ns; 8.21 and 0.221 ns | none | flow | routed controller |
 | controller routing violations | 0 | 0 | none | flow | routed controller |

@@ -178,9 +178,9 @@ Magic extraction (capacitance only) and every other block from its schematic. Ro
 | enrol_mask: cells kept or dropped against bench offsets of 10 and 60 mV | 0 errors | 0 (8 of 16 kept) | tt | extracted core, controller in d_cosim | enrol |
 | enrol_key (project): key bits from the key read-out | 0 errors | 0 | tt | extracted core, controller in d_cosim | enrol |
 | model_keep: cells kept at s = 30 mV, arrays of 4096 | at least 65 % | 70.3 % | tt | model | model |
-| model_ber: worst bit error rate of kept cells, -40 to 125 C, 1.62 to 1.98 V | at most 1 % | 0.015 % with the assumptions, 0 % on kit data alone | tt | model | model |
-| model_agreement: decision threshold, transistors against the model, 16 cells | at most 1 mV | 0.078 mV | tt | model and schematic | model |
-| model_correlation: cells sharing one amplifier (stretch) | at most 0.05 | 0.013 | tt | model | model |
+| model_ber: worst bit error rate of kept cells, -40 to 125 C, 1.62 to 1.98 V | at most 1 % | 0.091 % pooled over 16 arrays and 0.236 % in the worst array, at sigma(kappa) = 0.130 mV/K (break-even 0.207 mV/K), 0 % on kit data alone | tt | model | model |
+| model_agreement: shift of a matched cell's decision threshold for a current-factor step of +-5 %, transistors against m(T, V) times the step, -40, 25 and 125 C | at most 1 mV | 0.075 mV | tt | model and schematic | model |
+| model_correlation: magnitude of the intraclass correlation of kept cells' bits within a column (stretch) | at most 0.05 | 0.0013 (signed +0.0013, standard error 0.0021) | tt | model | model |
 | logic_bench, logic_reset: testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | none | RTL in Icarus | logic |
 | logic_setup_slow, logic_hold_slow: slack at the slow Liberty corner | at least 0 ns | 5.07 ns, 0.230 ns | ss, 1.60 V, 100 C | routed controller | flow |
 | logic_setup_fast, logic_hold_fast: slack at the fast Liberty corner | at least 0 ns | 8.21 ns, 0.221 ns | ff, 1.95 V, -40 C | routed controller | flow |
@@ -240,13 +240,19 @@ Other figures of the same run:
 | synthesised controller | 300 sky130_fd_sc_hd cells (budget 300), 5 of them dlclkp_1 | | Yosys (`make ctrl-spice` in the same run) |
 | drawn core | 10622 um2 | | layout (bakpuf_core) |
 
-The model's assumptions are sigma(dbeta/beta) = 9.2 % (an n-channel A_beta of 2.3 %um from
-Pelgrom, Duinmaijer and Welbers, "Matching properties of MOS transistors", the section on the
-current factor), sigma(kappa) = 0.1 mV/K for the threshold's temperature coefficient and
-463 ppm/K for the current factor's (from the temperature dependences of the threshold and the
-mobility in Tsividis, "Operation and Modeling of the MOS Transistor"). The kit carries none of
-them, and the bit error rate on kit data alone is printed beside the gating one. The column
-model and its parameters are described in `doc/model.md`.
+The kit carries no temperature coefficient of mismatch and no current-factor mismatch, so the
+model takes three terms from published data, and the bit error rate on kit data alone is
+printed beside the gating one. The bit error rate rests on sigma(kappa), the temperature
+coefficient of a pair's threshold mismatch. It is bounded by the only silicon figure at hand,
+a mean error of 5.2 % of unscreened cells after temperature shifts on a 90 nm two-stage PUF
+("Report on novel cell and architecture concepts based on technology dependent research",
+HINT deliverable D2.1, section 2.3.4). Charged whole to a threshold drift over the largest
+excursion from enrolment (100 K), that gives sigma(kappa) = tan(0.052 pi) sigma_X / 100 K =
+0.130 mV/K. The report does not state the excursion of its measurement, and one below about
+63 K would put the bound past the break-even of 0.207 mV/K. sigma(dbeta/beta) = 9.2 % (A_beta
+of 2.3 %um from Pelgrom, Duinmaijer and Welbers, "Matching properties of MOS transistors") has
+not been checked against its source, and doubling it with its temperature coefficient gives
+0.237 %. The column model, its parameters and its tests are described in `doc/model.md`.
 
 
 ## Curves
@@ -255,8 +261,9 @@ The trim transfer over 20 mismatch samples at slow_cold (schematic, trim bench):
 
 ![trim transfer](plots/trim_slow_cold.png)
 
-The kept share and the worst bit error rate against the skew, and the flip rate of kept
-cells against temperature at s = 30 mV (model, from the model bench's parameters at tt):
+The kept share and the worst bit error rate against the skew, the flip rate of kept cells
+against temperature at s = 30 mV, and the bit error rate pooled and in the worst array against
+sigma(kappa), with the gating value and the 1 % limit (model, from the model bench at tt):
 
 ![model](plots/model_tt.png)
 

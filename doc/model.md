@@ -47,7 +47,7 @@ at enrolment, which is the pessimistic case.
 | sigma(dVth) of the cell pair | DC balance of 256 cells with mismatch on, seed 1 | `benches/model_mismatch.sp` |
 | sigma of the reference pair's offset | DC balance of 32 reference pairs in the same run, over the share of the sweep that their gates see | `benches/model_mismatch.sp` |
 | s and its spread over T and V | the ladder's T+ minus T- at the operating point | `benches/model_column.sp` |
-| m(T, V) | I_D / gm of a matched cell on the amplifier, from differences of 1 mV | `benches/model_column.sp` |
+| m(T, V) | I_D / gm of a matched cell on the amplifier, gm the pair devices' own at balance | `benches/model_column.sp` |
 | trim LSB | bit-line crossings at codes 0 and 31, found by bisection | `benches/model_column.sp` |
 | noise per read | `.noise` of the preamplifier from 1 kHz, over the DC gain, and an estimate of the latch's share | `benches/model_column.sp` |
 
@@ -146,25 +146,24 @@ from the column run of the same bench. `threshold_err_mv` is the largest of the 
 differences. A flip point at a bracket's edge, an undecided read or a missing point stops the
 bench.
 
-These results come from `signoff sim signoff/bakpuf.toml model --corner tt`, with every block
-from its schematic.
+These results come from `signoff sim signoff/bakpuf.toml model --corner tt` at 403a05a with
+the column deck's m taken from the pair devices' own gm, every block from its schematic.
 
 | T | m(T, 1.8 V) | shift, +5 % | model, +5 % | shift, -5 % | model, -5 % |
 |---|---|---|---|---|---|
-| -40 C | 78.3 mV | -3.564 mV | -3.914 mV | +3.564 mV | +3.914 mV |
-| 25 C | 91.0 mV | -4.127 mV | -4.552 mV | +4.127 mV | +4.552 mV |
-| 125 C | 104.6 mV | -4.729 mV | -5.232 mV | +4.732 mV | +5.232 mV |
+| -40 C | 69.9 mV | -3.564 mV | -3.493 mV | +3.564 mV | +3.493 mV |
+| 25 C | 81.1 mV | -4.127 mV | -4.055 mV | +4.127 mV | +4.055 mV |
+| 125 C | 93.2 mV | -4.729 mV | -4.658 mV | +4.732 mV | +4.658 mV |
 
-This gives `threshold_err_mv` = 0.504 mV (125 C, +5 %). A doubled m would miss by 5.7 mV.
+This gives `threshold_err_mv` = 0.075 mV (125 C, -5 %). A doubled m would miss by more than
+4 mV.
 
-The transistors shift 9 % to 10 % less than the model at every temperature. The bench's m is
-I_D over the cell's transconductance into the bit lines, which the cascode and the bit lines'
-swing lower by about 11 % from the device's own gm. A current-factor step reaches the bit lines
-through the same loss, so the shift per unit step lies within 3 % of I_D / gm of the device
-alone. A scratch run, not part of the bench, balanced the two drain currents in DC with the same
-steps and gave the same shifts within 0.03 mV, so the difference lies in m and not in the
-amplifier. The model therefore overstates the dbeta/beta and nu terms by about a tenth, which is
-pessimistic for the bit error rate.
+The first run of this comparison took m as I_D over the pair's transconductance into the bit
+lines, from the drain currents' imbalance at 1 mV either side of balance. The transistors then
+shifted 9 % to 10 % less than the model at every temperature (0.504 mV at 125 C), because the
+bit lines swing with that imbalance and the cascodes pass less of the change, while a decision
+is taken with the bit lines balanced. The column deck now takes gm from the two devices at
+balance, and the model's m is within 2 % of the transistors' shift per unit step.
 
 ## Extraction checks
 
@@ -216,33 +215,31 @@ The model has no sqrt(2) of its own, because every sigma is already that of a pa
 
 ## Results
 
-The model figures below are from the model at 3f01304, run on the `parameters.json` that the
-model bench wrote in the clean-clone CI run at eacb475 (tt). The bench itself has not been run
-since, so `threshold_err_mv` and every block parameter are those of that run, which took
-2.5 minutes on one thread.
+The model figures below come from the model bench in the clean-clone CI run at CIREF (tt, every
+block from its schematic).
 
 | figure | value | limit |
 |---|---|---|
 | keep_pct | 70.3 % | at least 65 % |
-| ber_pct, with the assumptions | 0.104 % (125 C, 1.62 V) | at most 1 % |
+| ber_pct, with the assumptions | 0.091 % (125 C, 1.62 V) | at most 1 % |
 | ber_worst_array_pct | 0.236 % | |
 | ber_kit_only_pct | 0 % | |
-| ber_beta_doubled_pct | 0.305 % | |
+| ber_beta_doubled_pct | 0.237 % | |
 | sigma_kappa_mv_per_k | 0.130 mV/K | |
-| sigma_kappa_break_even_mv_per_k | 0.206 mV/K | |
-| corr_abs_mean | 0.0014 (corr_icc +0.0014, SE 0.0021) | at most 0.05 (stretch) |
-| threshold_err_mv | 0.50 mV (from the agreement run above) | at most 1 mV |
+| sigma_kappa_break_even_mv_per_k | 0.207 mV/K | |
+| corr_abs_mean | 0.0013 (corr_icc +0.0013, SE 0.0021) | at most 0.05 (stretch) |
+| threshold_err_mv | 0.075 mV | at most 1 mV |
 
-No array exceeds 1 % at the gating sigma(kappa). With the largest error of section 2.3.4 the
-pooled rate is 0.375 %.
+No array exceeds 1 % at the gating sigma(kappa). With the largest error of section 2.3.4
+(6.5 %, sigma(kappa) = 0.164 mV/K) the pooled rate is 0.363 %.
 
 | sigma(kappa) (mV/K) | 0.10 | 0.15 | 0.20 | 0.25 | 0.30 |
 |---|---|---|---|---|---|
-| pooled (%) | 0.013 | 0.245 | 0.900 | 1.94 | 3.25 |
-| worst array (%) | 0.069 | 0.415 | 1.21 | 2.37 | 4.03 |
+| pooled (%) | 0.009 | 0.228 | 0.884 | 1.95 | 3.22 |
+| worst array (%) | 0.035 | 0.382 | 1.21 | 2.30 | 3.92 |
 
 The run gave sigma(dVth) = 78.9 mV, s = 30.4 mV (29.1 to 32.1 mV over temperature and
-supply), m from 78 mV at -40 C to 105 mV at 125 C, an LSB of 1.10 to 1.55 mV and noise of
+supply), m from 70 mV at -40 C to 93 mV at 125 C, an LSB of 1.10 to 1.55 mV and noise of
 1.60 mV rms at worst. The latch's estimated share (1.18 to 1.47 mV) is larger than the
 preamplifier's (0.63 to 0.65 mV), so the noise exceeds the budget of 1 mV rms on the
 estimate, while the flip rates show no effect of it because a kept cell sits at least s from
@@ -251,7 +248,7 @@ its threshold at enrolment.
 `scripts/plot_model.py` draws the kept share and the worst bit error rate against s, the flip
 rate against temperature, and the pooled and worst-array rates against sigma(kappa) with the
 gating value and the break-even. It reads the `parameters.json` and `kappa_sweep.json` that the
-bench writes (`doc/plots/model_tt.png`, from the figures above).
+bench writes (`doc/plots/model_tt.png`, from the run above).
 
 ![model at tt](plots/model_tt.png)
 
