@@ -524,3 +524,16 @@ Each failure met while building the column, with its cause and the fix that was 
   second circuit for the noise analysis and then leaves, with a nodeset at half the supply on
   its outputs, which keeps the balanced point for inputs from 0.6 to 0.9 V. The bench checks
   that the latch's outputs lie within 0.1 V of each other, and fails otherwise.
+
+## Model's m 10 % high
+
+- Symptom: the agreement run with a current-factor step of +-5 % on a matched cell's pair
+  shifted the transistors' decision threshold 9 % to 10 % less than m(T, V) times the step at
+  -40, 25 and 125 C (0.504 mV apart at 125 C, against the limit of 1 mV).
+- Cause: the column deck took gm as the change of the drain currents' imbalance over 1 mV either
+  side of balance. The bit lines swing about ten times that input, and the cascodes pass less
+  of the change, while a decision is taken with the bit lines balanced. A DC balance of the two
+  drain currents with the same steps (a scratch run) gave the transistors' shifts within
+  0.03 mV, so the difference lay in m.
+- Fix: the column deck takes the two pair devices' own gm at balance. m fell from 78 to 70 mV
+  at -40 C and from 105 to 93 mV at 125 C, and the agreement run gives 0.075 mV.
