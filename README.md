@@ -101,7 +101,7 @@ for the end check, switched to IDA at code 31 and to IDB at code 0 while END is 
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone at 11a2f57 (both
+The figures below come from one whole `.ci/run` on a clean clone at 5970e06 (both
 `signoff run` configurations, SIGNOFF PASS and SIGNOFF PASS), except where the run column
 names another command. Corners
 are tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and
@@ -175,21 +175,22 @@ from fresh runs) and by `make layout-plot`.
 
 ### Run times
 
-Each bench at one corner, in the CI run at 11a2f57 on 8 cores with the main configuration on
-eight jobs and the drawn core's on two beside it. The whole `.ci/run` took 24.3 minutes,
-against an aim of 30.
+Each bench at one corner, in the CI run at 5970e06 on 8 cores with the main configuration on
+eight jobs and the drawn core's on two beside it. The whole `.ci/run` took 27.1 minutes,
+against an aim of 30. The run before it, at 11a2f57 with the same circuit and the earlier
+model, took 24.3 minutes.
 
 | bench | time at one corner |
 |---|---|
-| read (7.3 us with the controller in d_cosim) | 3.7 to 4.4 min |
-| cal (two calibrations and two ramps, 10.3 us) | 4.7 to 5.3 min |
-| cal_fail (one calibration past the range and two refused reads) | 1.7 min |
-| enrol (calibration, enrolment and key read) | 5.9 min |
-| supply (whole circuit, the controller at reltol 5e-4 and power-down, side by side) | 11.7 min |
-| trim, one mismatch sample | 2.2 to 4.3 min |
-| model | 3.6 min |
-| flow (two OpenROAD threads) | 3.5 min |
-| core_dc, a corner or a mismatch sample | 10 to 40 s |
+| read (7.3 us with the controller in d_cosim) | 4.6 to 5.7 min |
+| cal (two calibrations and two ramps, 10.3 us) | 6.1 to 6.8 min |
+| cal_fail (one calibration past the range and two refused reads) | 2.3 min |
+| enrol (calibration, enrolment and key read) | 7.2 min |
+| supply (whole circuit, the controller at reltol 5e-4 and power-down, side by side) | 13.0 min |
+| trim, one mismatch sample (with the noisy replay) | 2.3 to 4.7 min |
+| model (with the sigma(kappa) sweep) | 3.0 min |
+| flow (two OpenROAD threads) | 3.7 min |
+| core_dc, a corner or a mismatch sample | 12 to 50 s |
 | ota | 6 s |
 | core_read on the extracted core | 1.3 min |
 

@@ -156,7 +156,7 @@ cells that hold 0.
 
 ## Characteristics
 
-The figures come from one `.ci/run` on a clean clone at 11a2f57, both `signoff run`
+The figures come from one `.ci/run` on a clean clone at 5970e06, both `signoff run`
 configurations, except where the run column names another command. Corners are tt (1.8 V,
 25 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V,
 125 C, low). "Extracted core" means the whole-circuit bench simulated `puf_core` from its
@@ -277,6 +277,6 @@ The drawn core (`make layout-plot`):
 ![puf_core layout](plots/puf_core_layout.png)
 
 The plots were drawn by `scripts/plot_trim.py`, `scripts/plot_model.py` and
-`scripts/plot_read.py` from the run folders of the CI run at eacb475 (`make plots` draws them
+`scripts/plot_read.py` from the run folders of the CI run at 5970e06 (`make plots` draws them
 from fresh runs).
 

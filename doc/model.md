@@ -215,7 +215,7 @@ The model has no sqrt(2) of its own, because every sigma is already that of a pa
 
 ## Results
 
-The model figures below come from the model bench in the clean-clone CI run at CIREF (tt, every
+The model figures below come from the model bench in the clean-clone CI run at 5970e06 (tt, every
 block from its schematic).
 
 | figure | value | limit |
