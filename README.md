@@ -173,6 +173,14 @@ from fresh runs) and by `make layout-plot`.
 
 ![puf_core layout](doc/plots/puf_core_layout.png)
 
+### Release
+
+`signoff run --release` was run on both configurations in the project's tree at 0a4efcb, which
+differs from 5970e06 only in a note of `doc/failures.md`, with the lock compared against the
+specification's locked limits. Both ended SIGNOFF PASS: bakpuf with lock, spec (36 of 36) and
+faults (3 of 3), and bakpuf_core with lock, pex, lvs, drc, spec (3 of 3) and faults (1 of 1).
+Every row's figure equals the CI run's above.
+
 ### Run times
 
 Each bench at one corner, in the CI run at 5970e06 on 8 cores with the main configuration on

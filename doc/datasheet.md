@@ -206,7 +206,9 @@ Magic extraction (capacitance only) and every other block from its schematic. Ro
 | drawn core: DRC errors (KLayout and Magic), LVS | 0, match | 0, match | none | layout | bakpuf_core |
 | controller calibration at reltol 1e-4 | CAL_DONE by cycle 64 | 55 (calibration current 17.2 uA, 17.7 uA at reltol 5e-4), run at 11a2f57 | tt | controller as standard cells | `make ctrl-margin` |
 
-Every row is met, and `signoff/pending` is empty.
+Every row is met, and `signoff/pending` is empty. `signoff run --release` on both
+configurations at 0a4efcb (the same design, with the lock compared) ended SIGNOFF PASS with
+the same figures.
 
 The calibration reads the reference pair straight and then exchanged through a second cascode
 pair, and the code in use is the mean of the two results, so a cell no longer inherits the
