@@ -109,7 +109,7 @@ module puf_ctrl (
   assign finish  = busy && index[4] && !(read_first || user_read);
 
   assign engine_read = accept || issue;
-  assign read_cell   = busy ? index[3:0] : ADDR;
+  assign read_cell   = busy ? index[3:0] : ADDR;   // unused, but removing it moves the mapped count from 300 to 305 cells
   assign read_skew   = busy ? (enrolling ? {SKP, !SKP} : 2'b00) : SKEW;
 
   // SEARCH CONTROL

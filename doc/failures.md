@@ -452,7 +452,8 @@ Each failure met while building the column, with its cause and the fix that was 
   and 0.221 ns at the fast corner.
 - Note: the count is sensitive to how the RTL is written. Rewrites with the same logic moved
   it between 300 and 312 cells, so a later edit of the controller should be checked against
-  the budget again.
+  the budget again. The signal read_cell is no longer used, and removing it, or decoding the
+  word lines from it again, gives 305 cells, so it stays with a comment saying so.
 
 ## Layout fault's route against the latch's metal
 
