@@ -186,7 +186,8 @@ Every row's figure equals the CI run's above.
 Each bench at one corner, in the CI run at 5970e06 on 8 cores with the main configuration on
 eight jobs and the drawn core's on two beside it. The whole `.ci/run` took 27.1 minutes,
 against an aim of 30. The run before it, at 11a2f57 with the same circuit and the earlier
-model, took 24.3 minutes.
+model, took 24.3 minutes, and a last one at b8717d2, where only documents and a comment in
+the controller had changed, took 25.1 minutes and gave the same figure in every row.
 
 | bench | time at one corner |
 |---|---|
